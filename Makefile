@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl test signoff clean
+.PHONY: all rtl test signoff check blocks convert clean
 
 all: rtl
 
@@ -17,10 +17,24 @@ test: rtl
 	$(PYTHON) -m pytest -q
 
 signoff: rtl
+	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# BENCHES WHILE DESIGNING
+convert: rtl
+	signoff sim signoff/brasar.toml convert --corner tt
+
+BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clock_gate
+
+blocks:
+	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ vpd pd_bench 0 0
 rpd pd_bench pd 50
 
 .save v(valid) v(code)
-.tran 0.5n 3.25u
+.tran 2n 3.25u
 
 * The third conversion after reset is taken as the steady state.
 .meas tran code_steady find v(code) when v(valid)={vdd/2} fall=3

@@ -20,7 +20,7 @@ vpd pd_bench 0 pwl(0 0 {t_sleep} 0 {t_sleep+1n} {vdd} {t_release} {vdd} {t_relea
 rpd pd_bench pd 50
 
 .save v(clk) v(pd) v(valid) v(code) v(xadc.xcore.trk)
-.tran 0.5n 9.8u
+.tran 2n 9.8u
 
 * CODES
 .meas tran code_first find v(code) when v(valid)={vdd/2} fall=3

@@ -16,7 +16,7 @@ vpd pd_bench 0 0
 rpd pd_bench pd 50
 
 .save v(valid) v(code)
-.tran 0.5n 9.2u
+.tran 2n 9.2u
 
 * CODES
 .meas tran code1 find v(code) when v(valid)={vdd/2} fall=1

@@ -21,7 +21,7 @@ rpd pd_bench pd 50
 .param t_to={38.96n + 92*period}
 
 .save i(vvdd) i(vvref) v(valid)
-.tran 0.5n 7.2u
+.tran 2n 7.2u
 
 * CURRENT
 .meas tran vdd_avg avg i(vvdd) from={t_from} to={t_to}

@@ -122,7 +122,7 @@ bmid mid 0 v={(v(xadc.xcore.xbuffers.enable) > 0.1*vdd && v(xadc.xcore.xbuffers.
 + + (v(xadc.xcore.comp_b) > 0.1*vdd && v(xadc.xcore.comp_b) < 0.9*vdd ? 1 : 0)}
 
 .save i(vvdd) i(vvref) v(mid) v(pd) v(clk) v(xadc.clk_g)
-.tran 0.5n {t_sleep + 5u}
+.tran 2n {t_sleep + 5u}
 
 * CURRENT
 .meas tran vdd_avg avg i(vvdd) from={t_sleep + 1u} to={t_sleep + 5u}
