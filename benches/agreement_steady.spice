@@ -1,5 +1,8 @@
 * STEADY-STATE CONVERSION AT ONE INPUT
 * Included by the agreement bench once for each servo iteration, with vd set.
+* The edge is resolved to about 0.1 LSB (0.3 mV), finer than the default
+* reltol of 1e-3 holds a decision near threshold, so the tolerance is tightened.
+.option reltol=1e-4
 .param vd=0
 
 vinp vinp_bench 0 {0.75 + vd/2}
