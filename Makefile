@@ -20,7 +20,7 @@ signoff: rtl
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -v || status=1; \
+	  signoff run $$config -v -j 6 || status=1; \
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status

@@ -4,6 +4,10 @@ brasar convert: release from reset, two conversions, power-down at clock 7 of th
 .include brasar_top.spice
 .include fixture.spice
 
+* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
+* up to 2 LSB against runs at tighter tolerances.
+.option reltol=3e-4
+
 .param vin_frac=0.3
 .param t_sleep=2.7u
 .param t_release=3.7u
@@ -20,7 +24,7 @@ vpd pd_bench 0 pwl(0 0 {t_sleep} 0 {t_sleep+1n} {vdd} {t_release} {vdd} {t_relea
 rpd pd_bench pd 50
 
 .save v(clk) v(pd) v(valid) v(code) v(xadc.xcore.trk)
-.tran 2n 9.8u
+.tran 2n 9.8u 0 10n
 
 * CODES
 .meas tran code_first find v(code) when v(valid)={vdd/2} fall=3

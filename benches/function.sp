@@ -4,6 +4,10 @@ brasar function: free-running staircase of nine inputs across the full scale, on
 .include brasar_top.spice
 .include fixture.spice
 
+* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
+* up to 2 LSB against runs at tighter tolerances.
+.option reltol=3e-4
+
 * STAIRCASE
 * Steps from -96 % to +96 % of full scale in 24 % steps. Each step lands at
 * clock 5 of a frame, after its sampling instant, so the next frame tracks it.
@@ -16,7 +20,7 @@ vpd pd_bench 0 0
 rpd pd_bench pd 50
 
 .save v(valid) v(code)
-.tran 2n 9.2u
+.tran 2n 9.2u 0 10n
 
 * CODES
 .meas tran code1 find v(code) when v(valid)={vdd/2} fall=1

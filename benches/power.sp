@@ -4,6 +4,10 @@ brasar power: six conversions at +30 % of full scale, average current from vdd a
 .include brasar_top.spice
 .include fixture.spice
 
+* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
+* up to 2 LSB against runs at tighter tolerances.
+.option reltol=3e-4
+
 .param vin_frac=0.3
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
@@ -21,7 +25,7 @@ rpd pd_bench pd 50
 .param t_to={38.96n + 92*period}
 
 .save i(vvdd) i(vvref) v(valid)
-.tran 2n 7.2u
+.tran 2n 7.2u 0 10n
 
 * CURRENT
 .meas tran vdd_avg avg i(vvdd) from={t_from} to={t_to}

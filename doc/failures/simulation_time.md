@@ -4,10 +4,18 @@ In the first whole CI run the convert bench took up to 215 s of CPU a run (ss_co
 
 ## Cause
 
-ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, and the controller's d_cosim instance and its bridges are XSPICE devices. The analog core then took about seven times more care over its local error than the rest of the project's runs.
+ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, and the controller's d_cosim instance and its bridges are XSPICE devices. The analog core then took about seven times more care over its local error than an analog-only run.
 
 ## Fix
 
-signoff/brasar.toml sets `xtrtol=7` for every run, and the benches use a 2 ns print step, which also caps the time step in quiet stretches. One convert run at ss_cold and +90 % fell from 157 s to 83 s of CPU with the same first and steady-state codes, and the power bench at tt moved from 37.575 to 37.563 uA (schematic, `signoff sim` of each bench alone).
+signoff/brasar.toml sets `xtrtol=7` for every run, and the converter's benches use a 2 ns print step with a 10 ns largest step. Restoring trtol alone was not enough, because the codes then depend on reltol (schematic, convert bench at ss_cold, each run alone or two at a time):
 
-The transistor servo resolves the midscale edge to about 0.1 LSB, where the default reltol of 1e-3 is too coarse: at xtrtol 7 and reltol 1e-3 the edge read -0.078 LSB, at trtol 1 and reltol 1e-3 it read +0.119 LSB. The agreement bench therefore runs at reltol 1e-4, where xtrtol 7 gives +0.119 LSB with the same decision in each of the six iterations (agreement bench at tt).
+| trtol | reltol | code at -30 % | code at +30 % | CPU a run (s) |
+|---|---|---|---|---|
+| 1 | 1e-3 | 358 | 665 | about 160 |
+| 7 | 1e-3 | 360 | 663 | 83 |
+| 3 | 1e-3 | 357 | 666 | 104 |
+| 7 | 3e-4 | 358 | 665 | 149 |
+| 7 | 1e-4 | 358 | 665 | 161 |
+
+The converter's benches therefore run at trtol 7 and reltol 3e-4, and the agreement bench, which resolves the midscale edge to about 0.1 LSB, at reltol 1e-4. There the edge read +0.119 LSB at tt, the same as at trtol 1 and reltol 1e-3, with the same decision in each of the six iterations. The whole CI runs the benches on six cores to keep the runs from slowing each other.
