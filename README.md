@@ -52,23 +52,23 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads; nothing is drawn yet), with the controller in the loop. Each was made by `signoff sim signoff/brasar.toml BENCH` on this machine, which runs the bench's deck at the corners shown; the whole set is rerun by `signoff run` in CI.
+Every figure below is from the schematic (transistors with estimated wire loads; nothing is drawn yet), with the controller in the loop, and was made by CI's `signoff run` of signoff/brasar.toml (through `make check`) on a clean clone. The per-run values are in build/signoff/brasar/spec/table.md after a run.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | -1, 0, 0, +1 | -1, 0, 0, +1 | convert |
+| dc_error (-90, -30, +30, +90 %) | ±3 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | -1, 0, 0, +1 | convert |
 | first_conversion | ±1 LSB | 0 at every input | 0 | 0 | convert |
 | wake_edges | 1 edge | 1 | 1 | 1 | convert |
 | function_error | 3 LSB | 1 | | | function |
 | function_clocks | 13 | 13 | | | function |
 | active_current | 150 uA | 37.6 | | | power |
-| powerdown_current (85 C) | 1 uA | 0.008 | | | powerdown |
-| comparator_offset (mean ± 3 sigma, 30 seeds) | ±15 mV | -3.8 to +4.5 (sigma 1.40) | | | comparator_offset |
-| comparator_noise (stretch, estimate from .noise) | 1.2 mV | 0.19 | 0.13 | 0.25 | comparator_noise |
-| entry_plate_min (project row) | -400 mV | -296 | -327 | -300 | entry |
-| midscale edge, transistor servo at N = 6 | | +0.12 LSB | | | agreement |
+| powerdown_current (85 C) | 1 uA | 0.010 | | | powerdown |
+| comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -3.8 to +4.5 | | | comparator_offset |
+| comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.19 | 0.13 | 0.25 | comparator_noise |
+| entry_plate_min (the project's own row) | -400 mV | -296 | -325 | -300 | entry |
+| midscale edge by the transistor servo at N = 6 | | +0.12 LSB | +0.12 LSB | +0.12 LSB | agreement |
 
-The model rows (dnl_511, dnl_512, inl_full_scale and the model half of model_agreement), the logic and flow rows, the layout and the planted faults are not built yet and stand in signoff/pending.
+The block benches and their figures are in doc/blocks.md. The model rows (dnl_511, dnl_512, inl_full_scale and the model half of model_agreement), the logic and flow rows, the layout and the planted faults are not built yet and stand in signoff/pending.
 
 ## Use
 
@@ -90,4 +90,4 @@ It builds the controller, runs the Python and Icarus tests with pytest, then `si
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Until every part is built it ends on SIGNOFF OPEN, with each open item listed in signoff/pending with its reason.
 
-A whole `make check` took about N minutes of wall time in CI on 8 cores.
+A whole `make check` took 761 s of wall time on a clean clone of this machine (8 cores, benches on 6). The longest convert run took 154 s of CPU, a function run 131 s, and the transistor servo about 6 minutes a corner.
