@@ -4,10 +4,6 @@ brasar convert: release from reset, two conversions, power-down at clock 7 of th
 .include brasar_top.spice
 .include fixture.spice
 
-* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
-* up to 2 LSB against runs at tighter tolerances.
-.option reltol=3e-4
-
 .param vin_frac=0.3
 .param t_sleep=2.7u
 .param t_release=3.7u

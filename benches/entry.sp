@@ -4,10 +4,6 @@ brasar entry: power-down entered from tracking and from conversion at +90 % of f
 .include brasar_top.spice
 .include fixture.spice
 
-* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
-* up to 2 LSB against runs at tighter tolerances.
-.option reltol=3e-4
-
 * INPUT THROUGH THE SOURCE IMPEDANCE
 vinp vinp_bench 0 {0.75 + 0.9*vref/2}
 vinn vinn_bench 0 {0.75 - 0.9*vref/2}

@@ -1,3 +1,8 @@
+* TOLERANCE
+* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
+* up to 2 LSB against runs at tighter tolerances.
+.option reltol=3e-4
+
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 {vdd}
 vvref vref_bench 0 {vref}

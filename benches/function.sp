@@ -4,10 +4,6 @@ brasar function: free-running staircase of nine inputs across the full scale, on
 .include brasar_top.spice
 .include fixture.spice
 
-* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
-* up to 2 LSB against runs at tighter tolerances.
-.option reltol=3e-4
-
 * STAIRCASE
 * Steps from -96 % to +96 % of full scale in 24 % steps. Each step lands at
 * clock 5 of a frame, after its sampling instant, so the next frame tracks it.

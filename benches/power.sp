@@ -4,10 +4,6 @@ brasar power: six conversions at +30 % of full scale, average current from vdd a
 .include brasar_top.spice
 .include fixture.spice
 
-* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
-* up to 2 LSB against runs at tighter tolerances.
-.option reltol=3e-4
-
 .param vin_frac=0.3
 
 * INPUT THROUGH THE SOURCE IMPEDANCE

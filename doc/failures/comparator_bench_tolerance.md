@@ -8,4 +8,4 @@ No reltol is set for the project, so ngspice's 1e-3 applied, which is coarse aga
 
 ## Fix
 
-The comparator's offset and speed benches set reltol = 1e-5, where the threshold agrees with runs at 1e-6 and at a 20 ps step within 1 uV. The clock pulse has a 37.5 ns delay and a 37.46 ns width.
+The comparator's offset and speed benches set reltol = 1e-5, where the threshold agrees within 1 uV with runs at 1e-6 and at a 20 ps step (comparator_offset deck at tt, schematic). The clock pulse has a 37.5 ns delay and a 37.46 ns width.
