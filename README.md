@@ -90,4 +90,4 @@ It builds the controller, runs the Python and Icarus tests with pytest, then `si
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Until every part is built it ends on SIGNOFF OPEN, with each open item listed in signoff/pending with its reason.
 
-A whole `make check` took 761 s of wall time on a clean clone of this machine (8 cores, benches on 6). The longest convert run took 154 s of CPU, a function run 131 s, and the transistor servo about 6 minutes a corner.
+A whole `make check` took 803 s of wall time on a clean clone of this machine (8 cores, benches on 6). The longest convert run took 149 s of CPU, a function run 146 s, and the transistor servo about 6 minutes a corner.
