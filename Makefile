@@ -1,9 +1,11 @@
 PYTHON ?= python3
+# klayout.db comes with the EDA tools' own Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl test signoff check blocks convert clean
+.PHONY: all rtl layout layout-plot test signoff check blocks convert clean
 
-all: rtl
+all: rtl layout
 
 # CONTROLLER FOR D_COSIM
 rtl: $(BUILD)/rtl/sar_ctrl_cosim.vvp
@@ -12,11 +14,20 @@ $(BUILD)/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
 
+# COMPARATOR LAYOUT
+# The script takes under a second, so the GDS is always written afresh.
+layout:
+	$(KLAYOUT_PYTHON) layout/sar_comparator.py $(BUILD)/layout/sar_comparator.gds
+
+# The picture in doc/ is committed; remake it after a layout change.
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/sar_comparator_layout.png
+
 # TESTS AND SIGN-OFF
 test: rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

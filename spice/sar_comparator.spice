@@ -40,11 +40,4 @@ xoutnpf outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xoutnnf outn outp stackn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutnns stackn resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOAD ESTIMATES
-* About 2 fF of routing on each latch node, until the cell is drawn.
-cintp intp vss 2f
-cintn intn vss 2f
-csetb setb vss 2f
-cresetb resetb vss 2f
-
 .ends sar_comparator

@@ -1,0 +1,321 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+}
+LABEL_PURPOSE = 5
+
+# DEVICE RULES (um)
+SD = 0.40           # contacted source or drain between two gates
+ENDCAP = 0.13       # poly past diffusion
+STRAP = (0.25, 0.60)  # gate strap below the diffusion, its top and bottom
+CONTACT_Y = 0.425   # poly contact centre below the diffusion
+IMPLANT = 0.125
+TAP_WIDTH = 0.41
+
+# WIRING
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.30
+STUB_WIDTH = 0.26
+SPINE_WIDTH = 0.40
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, metal, text, x, y):
+        number = LAYERS[metal][0]
+        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(db.Text(text, nm(x), nm(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """An array of square cuts centred in a box, at least one each way."""
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.square(layer, x0 + column * pitch, y0 + row * pitch, size)
+        return [(x0 + column * pitch, y0 + row * pitch) for column in range(columns) for row in range(rows)]
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+class Island:
+    """One strip of diffusion with its fingers: diffs[i] and diffs[i + 1] are either side of finger i."""
+
+    def __init__(self, kind, width, length, diffs, gates):
+        self.kind, self.width, self.length, self.diffs = kind, width, length, diffs
+        self.gates = [group.split() for group in gates]
+        assert sum(map(len, self.gates)) == len(diffs) - 1, (diffs, gates)
+
+    @property
+    def extent(self):
+        return len(self.diffs) * SD + (len(self.diffs) - 1) * self.length
+
+    def draw(self, drawing, x, y):
+        """Draw with the lower left corner of the diffusion at (x, y). Returns the terminals."""
+        w, pitch = self.width, SD + self.length
+        drawing.box("diff", x, y, x + self.extent, y + w)
+        terminals = []
+
+        # SOURCE AND DRAIN COLUMNS
+        for index, net in enumerate(self.diffs):
+            cx = x + SD / 2 + index * pitch
+            licons = drawing.cuts("licon", cx, y + 0.06, cx, y + w - 0.06, 0.17, 0.17)
+            low, high = min(y for _, y in licons) - 0.085, max(y for _, y in licons) + 0.085
+            li_low, li_high = low - 0.10, high + 0.10
+            drawing.box("li", cx - 0.085, li_low, cx + 0.085, li_high)
+            mcons = drawing.cuts("mcon", cx, li_low, cx, li_high, 0.17, 0.19)
+            bottom = min(y for _, y in mcons) - 0.085 - 0.06
+            terminals.append(("sd", net, cx, bottom))
+
+        # GATES AND THEIR STRAPS
+        finger = 0
+        for group in self.gates:
+            left = x + SD + finger * pitch
+            right = x + SD + (finger + len(group) - 1) * pitch + self.length
+            for index in range(len(group)):
+                gx = left + index * pitch
+                drawing.box("poly", gx, y - STRAP[0], gx + self.length, y + w + ENDCAP)
+            cx = (left + right) / 2
+            half = max((right - left) / 2, 0.165)
+            drawing.box("poly", cx - half, y - STRAP[1], cx + half, y - STRAP[0])
+            cy = y - CONTACT_Y
+            drawing.square("licon", cx, cy, 0.17)
+            drawing.box("li", cx - 0.165, cy - 0.115, cx + 0.165, cy + 0.115)
+            drawing.square("mcon", cx, cy, 0.17)
+            drawing.box("met1", cx - STUB_WIDTH / 2, cy - 0.145, cx + STUB_WIDTH / 2, cy + 0.145)
+            terminals.append(("gate", group[0], cx, cy + 0.145))
+            finger += len(group)
+        return terminals
+
+
+class Row:
+    """Islands side by side on one baseline, centred on x = 0 unless placed."""
+
+    def __init__(self, kind, islands, gap=1.0, places=None):
+        self.kind, self.islands, self.gap, self.places = kind, islands, gap, places
+
+    @property
+    def height(self):
+        return max(island.width for island in self.islands)
+
+    def draw(self, drawing, y):
+        places = self.places
+        if places is None:
+            total = sum(island.extent for island in self.islands) + self.gap * (len(self.islands) - 1)
+            places, x = [], -total / 2
+            for island in self.islands:
+                places.append(x)
+                x += island.extent + self.gap
+        terminals = []
+        for island, x in zip(self.islands, places):
+            terminals += island.draw(drawing, x, y)
+        left = min(places)
+        right = max(x + island.extent for island, x in zip(self.islands, places))
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        drawing.box(implant, left - IMPLANT, y - IMPLANT, right + IMPLANT, y + self.height + IMPLANT)
+        drawing.box("npc", left - 0.1, y - CONTACT_Y - 0.185, right + 0.1, y - CONTACT_Y + 0.185)
+        self.left, self.right, self.y, self.terminals = left, right, y, terminals
+        return terminals
+
+
+def wire_channel(drawing, tracks, below, above, spines, low_y):
+    """Met2 tracks from low_y up, met1 stubs to them from the row below (sources and drains) and the
+    row above (gates), and vias to the met3 spines. A net may have several tracks: stubs from below
+    land on its lowest, stubs from above on its highest, and the rest are shields. Every track is
+    drawn symmetric about x = 0, so each net of a pair sees the same neighbours over the same length.
+    Returns {net: [track y]}."""
+    placed = {}
+    for index, net in enumerate(tracks):
+        placed.setdefault(net, []).append(low_y + index * TRACK_PITCH)
+    landed = {net: [] for net in tracks}
+    stubs = [(net, x, y, placed[net][0] + 0.16, placed[net][0]) for kind, net, x, y in below if kind == "sd"]
+    stubs += [(net, x, placed[net][-1] - 0.16, y, placed[net][-1]) for kind, net, x, y in above if kind == "gate"]
+    for net, x, low, high, ty in stubs:
+        drawing.box("met1", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+        # Two stubs of one net that nearly meet on a track share a via.
+        if all(abs(x - other) >= 0.35 or y != ty for other, y in landed[net]):
+            drawing.square("via1", x, ty, 0.15)
+            landed[net].append((x, ty))
+    for net, ys in placed.items():
+        xs = [x for kind, n, x, _ in below if kind == "sd" and n == net]
+        xs += [x for kind, n, x, _ in above if kind == "gate" and n == net]
+        reach = max(abs(x) for x in xs + spines.get(net, [])) + 0.25
+        for ty in ys:
+            drawing.box("met2", -reach, ty - TRACK_WIDTH / 2, reach, ty + TRACK_WIDTH / 2)
+            for x in spines.get(net, []):
+                drawing.square("via2", x, ty, 0.2)
+    return placed
+
+
+def tap_ring(drawing, kind, x1, y1, x2, y2, strap_sides=()):
+    """A tap ring on the centre lines given, with li all round and met1 on the sides named."""
+    half = TAP_WIDTH / 2
+    edges = {"left": (x1 - half, y1 - half, x1 + half, y2 + half), "right": (x2 - half, y1 - half, x2 + half, y2 + half),
+             "bottom": (x1 - half, y1 - half, x2 + half, y1 + half), "top": (x1 - half, y2 - half, x2 + half, y2 + half)}
+    implant = "psdm" if kind == "p" else "nsdm"
+    for side, (a, b, c, d) in edges.items():
+        drawing.box("tap", a, b, c, d)
+        drawing.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
+        if side in ("left", "right"):
+            drawing.box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
+            drawing.cuts("licon", a, b + 0.5, c, d - 0.5, 0.17, 0.25)
+        else:
+            drawing.box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
+            drawing.cuts("licon", a + 0.5, b, c - 0.5, d, 0.17, 0.25)
+        if side in strap_sides:
+            drawing.cuts("mcon", a, b + 0.5, c, d - 0.5, 0.17, 0.25)
+            drawing.box("met1", a + 0.075, b + 0.4, c - 0.075, d - 0.4)
+
+
+# FLOOR PLAN
+# Rows from the bottom: the input pair in two rows, the tail and latch nmos, the SR latch
+# nmos, then in the n-well the latch pmos with the precharge switches and the SR latch pmos.
+# Each row's sources and drains go up to the channel above it and its gates down to the
+# channel below, where every net has a met2 track. Met3 spines join a net's tracks.
+N, P = "n", "p"
+
+INPUT_ROW_1 = Row(N, [Island(N, 2.0, 1.0,
+                             ["tail", "tail", "intp", "tail", "intn", "tail", "intn", "tail", "intp", "tail", "tail"],
+                             ["tail", "inp inp", "inn inn", "inn inn", "inp inp", "tail"])])
+INPUT_ROW_2 = Row(N, [Island(N, 2.0, 1.0,
+                             ["tail", "tail", "intn", "tail", "intp", "tail", "intp", "tail", "intn", "tail", "tail"],
+                             ["tail", "inn inn", "inp inp", "inp inp", "inn inn", "tail"])])
+LATCH_N_ROW = Row(N, [Island(N, 1.5, 0.4, ["intp", "setb", "intp"], ["resetb resetb"]),
+                      Island(N, 2.0, 0.15, ["vss", "tail", "vss"], ["clk clk"]),
+                      Island(N, 1.5, 0.4, ["intn", "resetb", "intn"], ["setb setb"])])
+SR_N_ROW = Row(N, [Island(N, 1.0, 0.15, ["vss", "stackp", "outp", "vss"], ["setb", "outn", "rst"]),
+                   Island(N, 0.42, 0.15, ["pullup", "vss"], ["rst"]),
+                   Island(N, 1.0, 0.15, ["outn", "stackn", "vss"], ["outp", "resetb"])])
+LATCH_P_ROW = Row(P, [Island(P, 1.0, 0.15, ["intp", "vdd", "setb"], ["clk clk"]),
+                      Island(P, 1.5, 0.4, ["vdd", "setb", "vdd", "resetb", "vdd"], ["resetb resetb", "setb setb"]),
+                      Island(P, 1.0, 0.15, ["resetb", "vdd", "intn"], ["clk clk"])])
+SR_P_ROW = Row(P, [Island(P, 1.0, 0.15, ["vdd", "pullup", "outp", "pullup"], ["rst", "outn", "setb"]),
+                   Island(P, 1.0, 0.15, ["vdd", "outn", "vdd"], ["resetb", "outp"])])
+
+# Tracks of each channel, bottom to top: nets of the row below first, then shared ones,
+# then the row above's, so no stub from below meets one from above. The integration and
+# latch nodes sit between shields of one net, and intp and intn swap places from one
+# channel to the next, so both carry the same wiring load.
+CHANNELS = [
+    ["inp", "tail", "inn"],
+    ["tail", "intp", "intn", "tail", "inp", "inn"],
+    ["tail", "intn", "intp", "tail", "clk", "setb", "resetb", "clk"],
+    ["vss", "intp", "intn", "vss", "tail", "setb", "resetb", "tail", "outn", "rst", "outp"],
+    ["vss", "stackp", "stackn", "outp", "outn", "pullup", "clk", "setb", "resetb", "clk"],
+    ["vdd", "intn", "intp", "vdd", "setb", "resetb", "vdd", "outn", "rst", "outp"],
+    ["vdd", "pullup", "outp", "outn"],
+]
+
+RING_X = 8.2
+SPINES = {
+    "vss": [-RING_X], "vdd": [RING_X],
+    "intp": [-6.0], "intn": [6.0],
+    "inp": [-5.2], "inn": [5.2], "setb": [-2.4], "resetb": [2.4],
+    "outp": [-4.4], "outn": [4.4],
+    "tail": [-0.8, 0.8], "clk": [0.0], "rst": [1.6], "pullup": [-1.6],
+}
+PORTS = ["inp", "inn", "clk", "rst", "outp", "outn", "vdd", "vss"]
+PROBED = ["intp", "intn", "setb", "resetb", "pullup", "tail"]
+
+# INTEGRATION CAPACITORS
+CAP = 5.0
+CAP_GAP = 1.0
+PLATE = 0.14
+
+
+def comparator():
+    drawing = Drawing("sar_comparator")
+    rows = [INPUT_ROW_1, INPUT_ROW_2, LATCH_N_ROW, SR_N_ROW, LATCH_P_ROW, SR_P_ROW]
+    vias = {}
+    placed = []
+
+    # ROWS AND CHANNELS
+    channel_low = 0.8
+    below = []
+    for index, row in enumerate(rows + [None]):
+        tracks = CHANNELS[index]
+        row_y = channel_low + (len(tracks) - 1) * TRACK_PITCH + 1.0
+        above = row.draw(drawing, row_y) if row else []
+        found = wire_channel(drawing, tracks, below, above, SPINES, channel_low)
+        placed.append(found)
+        for net, ys in found.items():
+            vias.setdefault(net, []).extend(ys)
+        if row:
+            channel_low = row_y + row.height + ENDCAP + 0.45
+        below = above
+
+    # SUBSTRATE RING
+    ptap_top = SR_N_ROW.y + SR_N_ROW.height + 0.9
+    tap_ring(drawing, "p", -RING_X, 0.0, RING_X, ptap_top, strap_sides=("left",))
+    vss_y = placed[3]["vss"][0]
+    drawing.square("via1", -RING_X, vss_y, 0.15)
+    drawing.box("met2", -RING_X - 0.25, vss_y - TRACK_WIDTH / 2, -RING_X + 0.25, vss_y + TRACK_WIDTH / 2)
+
+    # N-WELL AND ITS RING
+    ntap_bottom = LATCH_P_ROW.y - 1.1
+    ntap_top = SR_P_ROW.y + SR_P_ROW.height + 0.9
+    tap_ring(drawing, "n", -RING_X, ntap_bottom, RING_X, ntap_top, strap_sides=("right",))
+    well = TAP_WIDTH / 2 + 0.18
+    drawing.box("nwell", -RING_X - well, ntap_bottom - well, RING_X + well, ntap_top + well)
+    vdd_y = placed[5]["vdd"][0]
+    drawing.square("via1", RING_X, vdd_y, 0.15)
+
+    # INTEGRATION CAPACITORS
+    plate_y = placed[6]["outn"][-1] + 1.6
+    plate_x = CAP + CAP_GAP / 2 + PLATE
+    drawing.box("met3", -plate_x, plate_y, plate_x, plate_y + CAP + 2 * PLATE)
+    for side, net in ((-1, "intp"), (1, "intn")):
+        inner, outer = side * CAP_GAP / 2, side * (CAP_GAP / 2 + CAP)
+        bottom, top = plate_y + PLATE, plate_y + PLATE + CAP
+        drawing.box("capm", inner, bottom, outer, top)
+        drawing.box("met4", inner, bottom, outer, top)
+        drawing.cuts("via3", min(inner, outer) + 0.3, bottom + 0.3, max(inner, outer) - 0.3, top - 0.3, 0.2, 0.6)
+        spine_x = SPINES[net][0]
+        reach = plate_y - 1.6
+        vias[net].append(reach)
+        drawing.square("via3", spine_x, reach, 0.2)
+        drawing.box("met4", spine_x + side * 0.3, reach - 0.3, outer, plate_y + 3.0)
+    drawing.box("met3", -RING_X - SPINE_WIDTH / 2, plate_y + 2.0, -plate_x, plate_y + 3.0)
+    vias["vss"].append(plate_y + 2.5)
+
+    # SPINES
+    for net, xs in SPINES.items():
+        low, high = min(vias[net]), max(vias[net])
+        for x in xs:
+            drawing.box("met3", x - SPINE_WIDTH / 2, low - 0.25, x + SPINE_WIDTH / 2, high + 0.25)
+    for net in PORTS + PROBED:
+        drawing.label("met3", net, SPINES[net][0], min(vias[net]))
+    for net in ("stackp", "stackn"):
+        drawing.label("met2", net, [x for kind, n, x, _ in SR_N_ROW.terminals if n == net][0], placed[4][net][0])
+    return drawing
+
+
+if __name__ == "__main__":
+    comparator().write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sar_comparator.gds")
