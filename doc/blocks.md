@@ -20,3 +20,22 @@ Each block has a short bench of its own in benches/, registered in signoff/brasa
 | clock_gate | vdd current while gated, clock running (nA) | | 0.67 | 0.61 | 7.5 |
 
 The comparator's noise estimate is a row of the specification and is run by `signoff run` (comparator_noise). Its bench holds a second copy of the comparator in the integration phase through inductors on the integration nodes and multiplies the white input-referred density by 1/(2 t_int), with t_int from a transient of the first copy. Flicker noise is not integrated.
+
+## Comparator layout
+
+The comparator is drawn by layout/sar_comparator.py, a klayout.db script that writes build/layout/sar_comparator.gds (`make layout`), and doc/sar_comparator_layout.png is drawn from that GDS by layout/plot_layout.py (`make layout-plot`). The cell is 17.17 um by 45.49 um.
+
+The rows are, from the bottom, the input pair in two rows, the tail and latch nmos, the SR latch nmos, then in the n-well the latch pmos with the precharge switches and the SR latch pmos. The pair is eight fingers of 2 um a device, ABAB over BABA in units of two fingers, with a shorted dummy at each end of a row. The two 5 um by 5 um MIM capacitors sit side by side at the top on one vss plate. A p-tap ring surrounds the nmos and an n-tap ring lies inside the n-well.
+
+Sources and drains go up to a channel of met2 tracks above their row and gates go down to the channel below. Met3 spines join a net's tracks from one channel to the next. The cell is its own mirror image once the p and n nets are exchanged, except for the one-sided reset devices of the SR latch, because an imbalance of a tenth of a femtofarad on the latch nodes moves the threshold by about half a millivolt (see the failure note "Extracted comparator failed to resolve 1 mV at ff_hot"). Every port and the probed inner nets (intp, intn, setb, resetb, pullup, tail, stackp, stackn) are labelled in the top cell.
+
+signoff/sar_comparator.toml judges the layout on its own (DRC in KLayout and Magic, LVS, extraction and the comparator_speed row). Every bench of signoff/brasar.toml simulates the extracted comparator inside the schematic converter. The figures below are from the extracted comparator, from `signoff run signoff/sar_comparator.toml` and from `signoff sim signoff/brasar.toml comparator_offset --samples 0` at each corner.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision for 1 mV at 0.70 V common mode (ns) | 6.58 | 15.71 | 4.11 |
+| decision for 1 mV at 0.80 V common mode (ns) | 3.11 | 4.74 | 2.35 |
+| vdd current at 13 decisions a microsecond (uA) | 6.64 | 6.40 | 7.08 |
+| offset with no mismatch (mV) | -0.05 | -0.05 | -0.15 |
+
+The comparator_speed rows of the first table are the schematic's. The extraction gives 155.8 fF of wiring in all, of which 32.4 fF is on intp and 32.5 fF on intn, and 17.3 fF on setb and 17.4 fF on resetb.

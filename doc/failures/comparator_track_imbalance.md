@@ -4,8 +4,12 @@ The first drawn sar_comparator passed DRC and LVS, but in the comparator_speed b
 
 ## Cause
 
-Each channel had intp on the track below intn, with a different net on the far side of each. The extraction gave intn 1.2 fF more wiring than intp (17.8 against 16.6 fF), mostly towards tail and vdd, and setb 1.0 fF more than resetb. With about 70 fF on each integration node, a 1.7 % imbalance is an input-referred offset of the order of a millivolt.
+Every channel had intp on the track below intn, with a different net on the far side of each, and setb below resetb. The extraction gave intn 1.2 fF more wiring than intp (17.8 against 16.6 fF) and setb 1.0 fF more than resetb. With no mismatch the extracted comparator had an offset of 0.65 mV at tt and 0.75 mV at ff_hot, against 0.05 and 0.15 mV for the schematic (comparator_offset deck, `--samples 0`).
+
+A second cut put each node between shield tracks and swapped intp and intn from one channel to the next. It decided at every corner, but still had 0.25 mV of offset with no mismatch. Runs of the offset deck on copies of the extracted netlist, with chosen capacitors replaced by the mean of the pair, showed that all of it came from the wiring. A difference of 0.13 fF between setb and resetb in their coupling to clk alone moved the threshold by 0.6 mV.
 
 ## Fix
 
-Every integration and latch node now runs between two shield tracks of one net (tail, vss, vdd or clk), intp and intn swap places from one channel to the next, and every track is drawn symmetric about the cell's centre line. The extraction gives intp 25.3 fF and intn 25.1 fF, setb 15.2 fF and resetb 15.2 fF, and all three corners decide at both common modes. The extra wiring slowed the 1 mV decision at 0.70 V common mode at ss_cold from 9.4 ns (schematic) to 15.3 ns (extracted), inside 20 ns.
+The layout is now its own mirror image once the p and n nets are exchanged, except for the SR latch, whose reset devices are one-sided in the schematic. The input pair is ABAB over BABA (still common-centroid), so each row is symmetric. A pair net runs on the left half of a track whose right half is its partner, has a met3 spine on each side, and crosses the centre line once, on whole tracks at the top that no stub reaches. The quiet nets (vss, vdd, rst, pullup) are tied on both sides too.
+
+The offset with no mismatch is now -0.05 mV at tt and -0.15 mV at ff_hot, within one step of the deck's 0.1 mV fine ramp. The extra wiring slowed the 1 mV decision at 0.70 V common mode at ss_cold from 9.4 ns (schematic) to 15.7 ns (extracted), inside its 20 ns.
