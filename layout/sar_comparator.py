@@ -68,8 +68,8 @@ class Drawing:
 class Island:
     """One strip of diffusion with its fingers: diffs[i] and diffs[i + 1] are either side of finger i."""
 
-    def __init__(self, kind, width, length, diffs, gates):
-        self.kind, self.width, self.length, self.diffs = kind, width, length, diffs
+    def __init__(self, width, length, diffs, gates):
+        self.width, self.length, self.diffs = width, length, diffs
         self.gates = [group.split() for group in gates]
         assert sum(map(len, self.gates)) == len(diffs) - 1, (diffs, gates)
 
@@ -116,23 +116,22 @@ class Island:
 
 
 class Row:
-    """Islands side by side on one baseline, centred on x = 0 unless placed."""
+    """Islands side by side on one baseline, 1 um apart and centred on x = 0."""
 
-    def __init__(self, kind, islands, gap=1.0, places=None):
-        self.kind, self.islands, self.gap, self.places = kind, islands, gap, places
+    def __init__(self, kind, islands):
+        self.kind, self.islands = kind, islands
 
     @property
     def height(self):
         return max(island.width for island in self.islands)
 
     def draw(self, drawing, y):
-        places = self.places
-        if places is None:
-            total = sum(island.extent for island in self.islands) + self.gap * (len(self.islands) - 1)
-            places, x = [], -total / 2
-            for island in self.islands:
-                places.append(x)
-                x += island.extent + self.gap
+        gap = 1.0
+        total = sum(island.extent for island in self.islands) + gap * (len(self.islands) - 1)
+        places, x = [], -total / 2
+        for island in self.islands:
+            places.append(x)
+            x += island.extent + gap
         terminals = []
         for island, x in zip(self.islands, places):
             terminals += island.draw(drawing, x, y)
@@ -141,7 +140,7 @@ class Row:
         implant = "nsdm" if self.kind == "n" else "psdm"
         drawing.box(implant, left - IMPLANT, y - IMPLANT, right + IMPLANT, y + self.height + IMPLANT)
         drawing.box("npc", left - 0.1, y - CONTACT_Y - 0.185, right + 0.1, y - CONTACT_Y + 0.185)
-        self.left, self.right, self.y, self.terminals = left, right, y, terminals
+        self.y, self.terminals = y, terminals
         return terminals
 
 
@@ -173,13 +172,13 @@ def wire_channel(drawing, tracks, below, above, spines, low_y):
         drawing.box("met1", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
         reach[ty] = max(reach[ty], abs(x))
         # Two stubs of one net that nearly meet on a track share a via.
-        if all(abs(x - other) >= 0.35 for other, y in landed if y == ty):
+        if all(abs(x - other) >= 0.35 for name, other, y in landed if (name, y) == (net, ty)):
             drawing.square("via1", x, ty, 0.15)
-            landed.append((x, ty))
+            landed.append((net, x, ty))
     vias = []
     for row in rows:
         ty = row[0]
-        for net in set(row[1:]):
+        for net in dict.fromkeys(row[1:]):
             for x in spines.get(net, []):
                 if side(row, x) == net:
                     drawing.square("via2", x, ty, 0.2)
@@ -203,11 +202,10 @@ def tap_ring(drawing, kind, x1, y1, x2, y2, strap_sides=()):
     for side, (a, b, c, d) in edges.items():
         drawing.box("tap", a, b, c, d)
         drawing.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
+        drawing.box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
         if side in ("left", "right"):
-            drawing.box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
             drawing.cuts("licon", a, b + 0.5, c, d - 0.5, 0.17, 0.25)
         else:
-            drawing.box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
             drawing.cuts("licon", a + 0.5, b, c - 0.5, d, 0.17, 0.25)
         if side in strap_sides:
             drawing.cuts("mcon", a, b + 0.5, c, d - 0.5, 0.17, 0.25)
@@ -223,23 +221,23 @@ N, P = "n", "p"
 
 # The pair is ABAB over BABA in units of two fingers: common-centroid, and each row is its
 # own mirror image once intp and intn are exchanged.
-INPUT_ROW_1 = Row(N, [Island(N, 2.0, 1.0,
+INPUT_ROW_1 = Row(N, [Island(2.0, 1.0,
                              ["tail", "tail", "intp", "tail", "intn", "tail", "intp", "tail", "intn", "tail", "tail"],
                              ["tail", "inp inp", "inn inn", "inp inp", "inn inn", "tail"])])
-INPUT_ROW_2 = Row(N, [Island(N, 2.0, 1.0,
+INPUT_ROW_2 = Row(N, [Island(2.0, 1.0,
                              ["tail", "tail", "intn", "tail", "intp", "tail", "intn", "tail", "intp", "tail", "tail"],
                              ["tail", "inn inn", "inp inp", "inn inn", "inp inp", "tail"])])
-LATCH_N_ROW = Row(N, [Island(N, 1.5, 0.4, ["intp", "setb", "intp"], ["resetb resetb"]),
-                      Island(N, 2.0, 0.15, ["vss", "tail", "vss"], ["clk clk"]),
-                      Island(N, 1.5, 0.4, ["intn", "resetb", "intn"], ["setb setb"])])
-SR_N_ROW = Row(N, [Island(N, 1.0, 0.15, ["vss", "stackp", "outp", "vss"], ["setb", "outn", "rst"]),
-                   Island(N, 0.42, 0.15, ["pullup", "vss"], ["rst"]),
-                   Island(N, 1.0, 0.15, ["outn", "stackn", "vss"], ["outp", "resetb"])])
-LATCH_P_ROW = Row(P, [Island(P, 1.0, 0.15, ["intp", "vdd", "setb"], ["clk clk"]),
-                      Island(P, 1.5, 0.4, ["vdd", "setb", "vdd", "resetb", "vdd"], ["resetb resetb", "setb setb"]),
-                      Island(P, 1.0, 0.15, ["resetb", "vdd", "intn"], ["clk clk"])])
-SR_P_ROW = Row(P, [Island(P, 1.0, 0.15, ["vdd", "pullup", "outp", "pullup"], ["rst", "outn", "setb"]),
-                   Island(P, 1.0, 0.15, ["vdd", "outn", "vdd"], ["resetb", "outp"])])
+LATCH_N_ROW = Row(N, [Island(1.5, 0.4, ["intp", "setb", "intp"], ["resetb resetb"]),
+                      Island(2.0, 0.15, ["vss", "tail", "vss"], ["clk clk"]),
+                      Island(1.5, 0.4, ["intn", "resetb", "intn"], ["setb setb"])])
+SR_N_ROW = Row(N, [Island(1.0, 0.15, ["vss", "stackp", "outp", "vss"], ["setb", "outn", "rst"]),
+                   Island(0.42, 0.15, ["pullup", "vss"], ["rst"]),
+                   Island(1.0, 0.15, ["outn", "stackn", "vss"], ["outp", "resetb"])])
+LATCH_P_ROW = Row(P, [Island(1.0, 0.15, ["intp", "vdd", "setb"], ["clk clk"]),
+                      Island(1.5, 0.4, ["vdd", "setb", "vdd", "resetb", "vdd"], ["resetb resetb", "setb setb"]),
+                      Island(1.0, 0.15, ["resetb", "vdd", "intn"], ["clk clk"])])
+SR_P_ROW = Row(P, [Island(1.0, 0.15, ["vdd", "pullup", "outp", "pullup"], ["rst", "outn", "setb"]),
+                   Island(1.0, 0.15, ["vdd", "outn", "vdd"], ["resetb", "outp"])])
 
 # Tracks of each channel, bottom to top: nets of the row below first, then shared ones,
 # then the row above's, so no stub from below meets one from above. A pair net runs on the
