@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl test signoff check blocks convert clean
+.PHONY: all rtl test signoff check blocks convert crossings mismatch clean
 
 all: rtl
 
@@ -35,6 +35,32 @@ BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clo
 
 blocks:
 	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
+
+# RECORDED SWEEPS
+# Neither runs in CI. Their figures are in the Crossings and Mismatch notes.
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := $(BLOCK_BENCHES) comparator_offset
+CPU_TIME := /usr/bin/time -f "%C: %U s user, %S s system"
+SWEEP_JOBS ?= 2
+
+# --samples 0 runs comparator_offset once on nominal devices instead of its row's 30 samples.
+crossings:
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(CPU_TIME) signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    -j $(SWEEP_JOBS) --out $(BUILD)/crossings/$$bench || status=1; \
+	done; \
+	$(PYTHON) -m brasar.sweep $(BUILD)/crossings/*/spec || status=1; \
+	exit $$status
+
+mismatch: rtl
+	status=0; \
+	$(CPU_TIME) signoff sim benches/mismatch.toml dac_mismatch \
+	  -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/dac_mismatch || status=1; \
+	$(CPU_TIME) signoff sim benches/mismatch.toml convert --corner tt \
+	  -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/convert || status=1; \
+	$(PYTHON) -m brasar.sweep $(BUILD)/mismatch/*/spec || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

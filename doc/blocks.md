@@ -12,11 +12,13 @@ Each block has a short bench of its own in benches/, registered in signoff/brasa
 | sampler_tracking | tracking loop time constant (ns) | 10 | 6.97 | 8.77 | 5.63 |
 | sampler_tracking | MSB gate conductance minimum over 0 to 1.5 V (mS) | 1.72 at ss_cold | 3.96 | 1.90 | 5.26 |
 | sampler_tracking | off leakage, 1.5 V across every switch (nA) | | 0.086 | 0.048 | 3.5 |
-| vcm_tracking | vcm time constant into both arrays (ns) | 40 | 27.7 | 37.8 | 19.5 |
-| vcm_tracking | divider current while on (uA) | | 155 | 142 | 174 |
+| vcm_tracking | vcm time constant into both arrays (ns) | 40 | 26.8 | 36.6 | 18.9 |
+| vcm_tracking | divider current while on (uA) | | 160 | 147 | 180 |
 | vcm_tracking | power-down leakage (nA) | | 0.006 | 0.005 | 0.114 |
 | clock_gate | rising edges from release to the first that passes | 1 | 1 | 1 | 1 |
 | clock_gate | edges of clk_g while gated | 0 | 0 | 0 | 0 |
 | clock_gate | vdd current while gated, clock running (nA) | | 0.67 | 0.61 | 7.5 |
 
 The comparator's noise estimate is a row of the specification and is run by `signoff run` (comparator_noise). Its bench holds a second copy of the comparator in the integration phase through inductors on the integration nodes and multiplies the white input-referred density by 1/(2 t_int), with t_int from a transient of the first copy. Flicker noise is not integrated.
+
+The dac_mismatch bench reads the capacitance of every bit of both arrays. It is run with mismatch samples by `make mismatch`, and its figures are in the Mismatch note. The block benches at the crossings of the corners are in the Crossings note.

@@ -1,0 +1,27 @@
+# Mismatch
+
+Random mismatch is run with the kit's mismatch models and fixed seeds by `make mismatch`, outside CI. It runs two benches: the two capacitor arrays alone, and the whole converter at its four DC inputs. Both use benches/mismatch.toml, which includes signoff/brasar.toml and adds the rows that ask for samples.
+
+## Capacitor arrays
+
+The dac_mismatch bench holds both arrays of the core, each an instance of sar_dac_array, so that one sample draws both sides independently. Every deck of a sample shares its seed, so two runs of a one-array bench would draw the same side twice. Each bit of 2^k units is one instance with m and mult both 2^k, as in the core, so the kit scales its draw as 1/sqrt(mult). The top plates sit at an AC ground through a source, each bottom plate is driven by its own AC source, and one .ac run at 10 kHz reads every bit from its source's current. The array's vss follows the bottom plates, so the plate wire loads carry no current.
+
+Each run prints every bit and the dummy of both sides in fF (cp9_ff to cp0_ff and cpd_ff, cn9_ff to cnd_ff), the unit of each side (unit_p_ff, the side's total over 1024), each side's midscale step (step_p_units, step_n_units: bit 9 less the rest of the side, in units) and the midscale DNL that the two arrays alone would give (midscale_dnl_lsb: half the sum over both sides of bit 9 less bits 8 to 0, in units, less one). The model reads these lines from each run's log.
+
+The figures below are from the schematic, made by `make mismatch` (`signoff sim benches/mismatch.toml dac_mismatch`), 30 samples (seeds 1 to 30) at each corner. Every corner uses the same seeds, so its draws are those of tt scaled by its own unit, which is 25 % larger at ss_cold (cap high) and 21 % smaller at ff_hot (cap low).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit (fF) | 5.445 | 6.791 | 4.304 |
+| step_p_units, mean and sigma | -0.007, 0.096 | -0.007, 0.091 | -0.008, 0.102 |
+| step_n_units, mean and sigma | -0.005, 0.087 | -0.005, 0.082 | -0.006, 0.092 |
+| midscale_dnl_lsb, mean and sigma | -0.006, 0.060 | -0.006, 0.057 | -0.007, 0.064 |
+| midscale_dnl_lsb, mean plus and minus 3 sigma | -0.187 to 0.174 | -0.177 to 0.164 | -0.198 to 0.185 |
+| worst bit sigma in units (bit 9 of side p) | 0.048 | 0.045 | 0.051 |
+| worst sigma of one unit (bit 0 of side p) | 0.34 % | 0.33 % | 0.37 % |
+
+The kit's model gives one 1.5 x 1.5 um unit a sigma of 0.47 % um over the square root of its area after the corner's edge bias (1.65 x 1.65 um at tt), so about 0.285 % at tt. Over 30 samples the four single units (bit 0 and the dummy of each side) read 0.23 to 0.34 % at tt, in line with it. Bit 9 is counted against its own side's total, which holds bit 9, so its sigma in units is less than the 0.064 units that it has alone.
+
+The midscale DNL budget gives the capacitors 0.20 LSB at 3 sigma, which the row dac_midscale_mismatch of benches/mismatch.toml holds at every corner. It is met, with 1 % to spare at ff_hot, where the units are smallest. The budget was set at the expected sigma, so there is no margin beyond that of the whole DNL budget.
+
+A run took 0.2 s of CPU (18.1 s of user time for the 90 runs, one at a time).
