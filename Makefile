@@ -39,12 +39,12 @@ signoff: rtl layout
 check: test signoff
 
 # BENCHES WHILE DESIGNING
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/brasar.toml convert --corner tt
 
 BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clock_gate
 
-blocks:
+blocks: layout
 	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # RECORDED SWEEPS
@@ -55,7 +55,7 @@ CPU_TIME := /usr/bin/time -f "%C: %U s user, %S s system"
 SWEEP_JOBS ?= 2
 
 # --samples 0 runs comparator_offset once on nominal devices instead of its row's 30 samples.
-crossings:
+crossings: layout
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  $(CPU_TIME) signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -64,7 +64,7 @@ crossings:
 	$(PYTHON) -m brasar.sweep $(BUILD)/crossings/*/spec || status=1; \
 	exit $$status
 
-mismatch: rtl
+mismatch: rtl layout
 	status=0; \
 	$(CPU_TIME) signoff sim benches/mismatch.toml dac_mismatch \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/dac_mismatch || status=1; \
