@@ -11,14 +11,14 @@ The specification's corners put slow devices with high passives at the low suppl
 
 ## Results
 
-The figures below are from the schematic, made by `make crossings` (`signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high --samples 0 -j 1` for each bench) after the vcm divider was mended. The comparator_offset bench ran on nominal devices. Its row asks for 30 mismatch samples, and `signoff sim` draws them unless `--samples 0` is given, which runs the bench once on nominal devices (MC_MM_SWITCH = 0, seed 1).
+The figures below are from the schematic, with the comparator extracted from its layout, made by `make crossings` (`signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high --samples 0 -j 1` for each bench) after the vcm divider was mended. The comparator_offset bench ran on nominal devices. Its row asks for 30 mismatch samples, and `signoff sim` draws them unless `--samples 0` is given, which runs the bench once on nominal devices (MC_MM_SWITCH = 0, seed 1).
 
 | bench | figure | target | ss_cold | ff_hot_low_supply | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| comparator_speed | decision for 1 mV at 0.70 V common mode (ns) | 20 | 9.44 | 2.82 | 8.08 | 3.27 |
-| comparator_speed | decision for 1 mV at 0.80 V common mode (ns) | 20 | 3.00 | 1.64 | 2.61 | 1.87 |
-| comparator_speed | vdd current at 13 decisions a microsecond (uA) | 9 | 5.01 | 4.88 | 4.31 | 5.58 |
-| comparator_offset | offset on nominal devices (mV) | | -0.048 | 0.051 | -0.048 | 0.051 |
+| comparator_speed | decision for 1 mV at 0.70 V common mode (ns) | 20 | 15.71 | 4.09 | 13.87 | 4.60 |
+| comparator_speed | decision for 1 mV at 0.80 V common mode (ns) | 20 | 4.74 | 2.42 | 4.25 | 2.67 |
+| comparator_speed | vdd current at 13 decisions a microsecond (uA) | 9 | 6.40 | 6.42 | 5.70 | 7.12 |
+| comparator_offset | offset on nominal devices (mV) | | -0.050 | -0.153 | -0.050 | -0.152 |
 | dac_settling | MSB plate time constant (ns) | 4 | 2.74 | 1.45 | 1.79 | 2.22 |
 | dac_settling | MSB settling to 0.25 LSB at the top plate (ns) | 30 | 15.5 | 6.7 | 10.5 | 9.9 |
 | sampler_tracking | tracking loop time constant (ns) | 10 | 8.77 | 5.73 | 5.83 | 8.58 |
@@ -32,7 +32,7 @@ The figures below are from the schematic, made by `make crossings` (`signoff sim
 | clock_gate | edges of clk_g while gated | 0 | 0 | 0 | 0 | 0 |
 | clock_gate | vdd current while gated, clock running (nA) | | 0.61 | 6.6 | 0.61 | 6.6 |
 
-Every figure meets its target at every crossing. CPU time a run, from the user time of each `signoff sim` call over its four runs (one run at a time, with other work on the machine): comparator_speed 4 s, dac_settling 2 s, sampler_tracking 7 s, vcm_tracking 1 s, clock_gate 24 s, comparator_offset 7 s.
+Every figure meets its target at every crossing. CPU time a run, from the user time of each `signoff sim` call over its four runs (two at a time, with other work on the machine, and the comparator's extraction counted in its two benches): comparator_speed 9 s, dac_settling 3 s, sampler_tracking 11 s, vcm_tracking 1 s, clock_gate 29 s, comparator_offset 12 s. The first run of `make crossings`, before the comparator was drawn, gave 9.44, 2.82, 8.08 and 3.27 ns for the decision at 0.70 V on the schematic comparator.
 
 ## Misses and notes
 
