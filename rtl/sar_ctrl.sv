@@ -4,7 +4,7 @@ module sar_ctrl (
   input  logic        rst_n,
   input  logic        pd,
   input  logic        comp,       // 1: input above the DAC, keep the bit
-  output logic        idle,
+  output logic        idle,       // halted with the pull-downs closed, to the clock gate
   output logic        trk,        // sampler gates
   output logic        top,        // top plates to vcm
   output logic        shrt,       // top-plate short
@@ -24,6 +24,8 @@ module sar_ctrl (
 
   logic [3:0] count;
   logic [9:0] trial;
+  logic       halted;     // reset or power-down
+  logic       grounded;   // bottom plates at vss
   logic       converting;
 
   // Each switch control that moves on both edges is the XOR of a rising-edge
@@ -37,18 +39,20 @@ module sar_ctrl (
   // NEXT STATE
   logic [3:0] count_next;
   logic [9:0] trial_next;
-  logic       idle_next;
+  logic       halted_next;
+  logic       grounded_next;
   logic       bit_decided;
   logic [3:0] bit_index;
 
-  assign bit_index   = 4'(LAST - 1) - count;
-  assign bit_decided = !idle && count >= 2 && count <= LAST - 1;
+  assign bit_index     = 4'(LAST - 1) - count;
+  assign bit_decided   = !halted && count >= 2 && count <= LAST - 1;
+  assign grounded_next = pd && halted;
 
   always_comb begin
-    idle_next  = pd;
+    halted_next = pd;
     count_next = 4'd0;
     trial_next = '0;
-    if (!pd && !idle) begin
+    if (!pd && !halted) begin
       count_next = (count == LAST) ? 4'd0 : count + 4'd1;
       trial_next = trial;
       if (count == 1)
@@ -65,42 +69,46 @@ module sar_ctrl (
   end
 
   // RISING EDGE
+  // Reset lands in the first step of an entry, which is safe from any state
+  // and needs no clock edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      idle       <= 1'b1;
+      halted     <= 1'b1;
+      grounded   <= 1'b0;
       count      <= '0;
       trial      <= '0;
       converting <= 1'b0;
-      trk        <= 1'b0;
+      trk        <= 1'b1;
       p_hi       <= '0;
-      p_lo       <= '1;
+      p_lo       <= '0;
       n_hi       <= '0;
-      n_lo       <= '1;
+      n_lo       <= '0;
       data       <= '0;
       valid      <= 1'b0;
-      edge_rise  <= 4'b1100;
+      edge_rise  <= 4'b0100;
     end else begin
-      idle       <= idle_next;
+      halted     <= halted_next;
+      grounded   <= grounded_next;
       count      <= count_next;
       trial      <= trial_next;
-      converting <= !idle_next && count_next >= 2;
-      trk        <= !idle_next && count_next <= 1;
+      converting <= !halted_next && count_next >= 2;
+      trk        <= halted_next ? !halted : count_next <= 1;
       edge_rise  <= edge_fall ^ after_rise;
 
-      if (!idle_next && count_next >= 2) begin
+      if (!halted_next && count_next >= 2) begin
         p_hi <= {1'b0, trial_next};
         p_lo <= {1'b1, ~trial_next};
         n_hi <= {1'b1, ~trial_next};
         n_lo <= {1'b0, trial_next};
       end else begin
         p_hi <= '0;
-        p_lo <= {11{idle_next}};
+        p_lo <= {11{grounded_next}};
         n_hi <= '0;
-        n_lo <= {11{idle_next}};
+        n_lo <= {11{grounded_next}};
       end
 
-      valid <= !idle_next && count_next == LAST;
-      if (!idle_next && count_next == LAST)
+      valid <= !halted_next && count_next == LAST;
+      if (!halted_next && count_next == LAST)
         data <= trial_next;
     end
   end
@@ -114,20 +122,32 @@ module sar_ctrl (
   end
 
   // SWITCH CONTROLS
-  // On entry the short closes on the same edge as the bottom plates go to
-  // vss, and the pull-downs follow half a clock later, so both top plates
-  // fall together and neither is kicked below vss.
-  assign after_rise = {idle_next && idle,
-                       idle_next || count_next <= 1,
-                       !idle_next && count_next <= 1,
+  // Entry by power-down or reset goes through tracking first. The samplers
+  // take the bottom plates back to the input while the short brings both top
+  // plates to the common mode, at the samplers' pace. The next rising edge
+  // that sees pd grounds the bottom plates, and the pull-downs close on the
+  // falling edge after it. Grounding the bottom plates straight from a DAC
+  // code would drop one top plate by up to 1.4 V within a nanosecond and
+  // kick the plates held at vss below vss. A rising edge can only open the
+  // pull-downs.
+  assign after_rise = {halted_next && pdn,
+                       halted_next || count_next <= 1,
+                       !halted_next && count_next <= 1,
                        1'b0};
-  assign after_fall = {idle,
-                       idle || (trk && count == 0),
-                       trk && count == 0,
+  assign after_fall = {grounded,
+                       halted || (trk && count == 0),
+                       !halted && trk && count == 0,
                        converting && count <= LAST - 1};
 
   assign {pdn, shrt, top, cmp} = edge_rise ^ edge_fall;
   assign vcm     = top;
-  assign cmp_rst = idle;
+  assign cmp_rst = halted;
+
+  // CLOCK GATE
+  // The gate stops the clock only once the pull-downs are closed, so the
+  // edges that finish an entry by reset still arrive while pd is high.
+  // halted rises on a rising edge and pdn on a falling one, and both fall on
+  // the same edge at release, so the output cannot glitch.
+  assign idle = halted && pdn;
 
 endmodule
