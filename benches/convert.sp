@@ -19,6 +19,10 @@ rinn vinn_bench vinn 1k
 vpd pd_bench 0 pwl(0 0 {t_sleep} 0 {t_sleep+1n} {vdd} {t_release} {vdd} {t_release+1n} 0)
 rpd pd_bench pd 50
 
+* RESET
+vrst rst_bench 0 pwl(0 0 95n 0 96n {vdd})
+rrst rst_bench rst_n 50
+
 .save v(clk) v(pd) v(valid) v(code) v(xadc.xcore.trk)
 .tran 2n 9.8u 0 10n
 

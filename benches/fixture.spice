@@ -8,14 +8,13 @@ vvdd vdd 0 {vdd}
 vvref vref_bench 0 {vref}
 rvref vref_bench vref 10
 
-* CLOCK AND RESET
-* Rising edges cross mid-supply at 38.96 ns + n periods, so the first frame
-* starts at 115.9 ns. Reset and pd move while clk is low.
+* CLOCK
+* Rising edges cross mid-supply at 38.96 ns + n periods. Each bench drives
+* rst_n and pd, moves them while clk is low, and releases reset at 95 ns, so
+* the first frame starts at 115.9 ns.
 .param period=76.923n
 vclk clk_bench 0 pulse(0 {vdd} 38.46n 1n 1n 37.46n {period})
 rclk clk_bench clk 50
-vrst rst_bench 0 pwl(0 0 95n 0 96n {vdd})
-rrst rst_bench rst_n 50
 
 * CONVERTER
 xadc vinp vinn vref vdd 0 clk rst_n pd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 valid brasar

@@ -15,6 +15,10 @@ rinn vinn_bench vinn 1k
 vpd pd_bench 0 0
 rpd pd_bench pd 50
 
+* RESET
+vrst rst_bench 0 pwl(0 0 95n 0 96n {vdd})
+rrst rst_bench rst_n 50
+
 .save v(valid) v(code)
 .tran 2n 9.2u 0 10n
 

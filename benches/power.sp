@@ -15,6 +15,10 @@ rinn vinn_bench vinn 1k
 vpd pd_bench 0 0
 rpd pd_bench pd 50
 
+* RESET
+vrst rst_bench 0 pwl(0 0 95n 0 96n {vdd})
+rrst rst_bench rst_n 50
+
 * The window spans frames 2 to 7, from the rising edge of clock 0 of frame 2
 * (edge 14) to that of frame 8 (edge 92), so it holds six whole conversions.
 .param t_from={38.96n + 14*period}

@@ -17,6 +17,10 @@ rinn vinn_bench vinn 1k
 vpd pd_bench 0 pwl(0 0 {t_sleep} 0 {t_sleep+1n} {vdd})
 rpd pd_bench pd 50
 
+* RESET
+vrst rst_bench 0 pwl(0 0 95n 0 96n {vdd})
+rrst rst_bench rst_n 50
+
 * LOGIC NODES NEAR MID-SUPPLY
 * Counts the buffer, clock-gate and comparator nodes that sit more than 10 %
 * of vdd from either rail.
