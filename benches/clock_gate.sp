@@ -16,14 +16,15 @@ vpd pd_src 0 pwl(0 0 1110.0n 0 1111.0n {vdd} 2385.0n {vdd} 2386.0n 0)
 rpd pd_src pd 50
 
 * CONTROLLER OUTPUTS
-* One conversion frame, then power-down. c_idle follows the clock edge after pd and leaves
-* after the first edge that passes on release.
-vc_idle c_idle 0 pwl(0 0 1175.0n 0 1175.2n {vdd} 2405.8n {vdd} 2406.0n 0)
+* One conversion frame, then power-down. c_idle and c_pdn rise at the falling edge after the
+* bottom plates are grounded, one clock after the edge that sees pd, and c_idle falls after
+* the first edge that passes on release.
+vc_idle c_idle 0 pwl(0 0 1290.4n 0 1290.6n {vdd} 2405.8n {vdd} 2406.0n 0)
 vc_trk c_trk 0 pwl(0 0 21.0n 0 21.2n {vdd} 136.4n {vdd} 136.6n 0)
 vc_top c_top 0 pwl(0 0 21.0n 0 21.2n {vdd} 135.4n {vdd} 135.6n 0)
 vc_vcm c_vcm 0 pwl(0 0 21.0n 0 21.2n {vdd} 135.4n {vdd} 135.6n 0)
 vc_shrt c_shrt 0 pwl(0 0 21.0n 0 21.2n {vdd} 135.4n {vdd} 135.6n 0 1175.0n 0 1175.2n {vdd})
-vc_pdn c_pdn 0 pwl(0 0 1213.5n 0 1213.7n {vdd})
+vc_pdn c_pdn 0 pwl(0 0 1290.4n 0 1290.6n {vdd})
 vc_rst c_rst 0 pwl(0 0 21.0n 0 21.2n {vdd} 136.4n {vdd} 136.6n 0)
 vc_cmp c_cmp 0 pwl(0 0 174.8n 0 175.0n {vdd} 213.3n {vdd} 213.5n 0 251.8n 0 252.0n {vdd} 290.2n {vdd} 290.4n 0 328.7n 0 328.9n {vdd} 367.2n {vdd} 367.4n 0 405.6n 0 405.8n {vdd} 444.1n {vdd} 444.3n 0 482.5n 0 482.7n {vdd} 521.0n {vdd} 521.2n 0 559.5n 0 559.7n {vdd} 597.9n {vdd} 598.1n 0 636.4n 0 636.6n {vdd} 674.8n {vdd} 675.0n 0 713.3n 0 713.5n {vdd} 751.8n {vdd} 752.0n 0 790.2n 0 790.4n {vdd} 828.7n {vdd} 828.9n 0 867.2n 0 867.4n {vdd} 905.6n {vdd} 905.8n 0 944.1n 0 944.3n {vdd} 982.5n {vdd} 982.7n 0)
 vc_phi0 c_phi0 0 pwl(0 0 867.2n 0 867.4n {vdd} 1020.0n {vdd} 1020.2n 0)
@@ -100,16 +101,16 @@ xpg_p3_load vref pg_p3 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xng_p3_load vss ng_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpg_p4_load vref pg_p4 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_p4_load vss ng_p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpg_p5_load vref pg_p5 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpg_p5_load vref pg_p5 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_p5_load vss ng_p5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpg_p6_load vref pg_p6 vref vdd_load sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xng_p6_load vss ng_p6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpg_p7_load vref pg_p7 vref vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xng_p7_load vss ng_p7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpg_p8_load vref pg_p8 vref vdd_load sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xng_p8_load vss ng_p8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpg_p9_load vref pg_p9 vref vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xng_p9_load vss ng_p9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpg_p6_load vref pg_p6 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xng_p6_load vss ng_p6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_p7_load vref pg_p7 vref vdd_load sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xng_p7_load vss ng_p7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_p8_load vref pg_p8 vref vdd_load sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xng_p8_load vss ng_p8 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpg_p9_load vref pg_p9 vref vdd_load sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xng_p9_load vss ng_p9 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpg_p10_load vref pg_p10 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_p10_load vss ng_p10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpg_n0_load vref pg_n0 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,16 +123,16 @@ xpg_n3_load vref pg_n3 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xng_n3_load vss ng_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpg_n4_load vref pg_n4 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_n4_load vss ng_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpg_n5_load vref pg_n5 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpg_n5_load vref pg_n5 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_n5_load vss ng_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpg_n6_load vref pg_n6 vref vdd_load sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xng_n6_load vss ng_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpg_n7_load vref pg_n7 vref vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xng_n7_load vss ng_n7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpg_n8_load vref pg_n8 vref vdd_load sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xng_n8_load vss ng_n8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpg_n9_load vref pg_n9 vref vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xng_n9_load vss ng_n9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpg_n6_load vref pg_n6 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xng_n6_load vss ng_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_n7_load vref pg_n7 vref vdd_load sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xng_n7_load vss ng_n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_n8_load vref pg_n8 vref vdd_load sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xng_n8_load vss ng_n8 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpg_n9_load vref pg_n9 vref vdd_load sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xng_n9_load vss ng_n9 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpg_n10_load vref pg_n10 vref vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng_n10_load vss ng_n10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -153,7 +154,7 @@ let gated_level = v(clk_g) gt half
 let gated_up = (gated_level[1,points-1] - gated_level[0,points-2]) gt 0.5
 let after_release = (stamp gt 2385.0n) and (stamp lt t_pass + 0.5n)
 let edges_after_release = mean(clk_up and after_release) * length(stamp)
-let while_gated = (stamp gt 1180.0n) and (stamp lt 2385.0n)
+let while_gated = (stamp gt 1300.0n) and (stamp lt 2385.0n)
 let gated_edges = mean(gated_up and while_gated) * length(stamp)
 let pin_edges = mean(clk_up and while_gated) * length(stamp)
 let before_pd = stamp lt 1110.0n
@@ -161,7 +162,7 @@ let running_edges = mean(gated_up and before_pd) * length(stamp)
 
 * CURRENTS
 meas tran frame_i avg i(vvdd) from=20.0n to=1019.999n
-meas tran gated_i avg i(vvdd) from=1300n to=2299.999n
+meas tran gated_i avg i(vvdd) from=1380n to=2299.999n
 let active_ua = -frame_i * 1e6
 let pd_current_na = -gated_i * 1e9
 

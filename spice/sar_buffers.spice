@@ -70,12 +70,12 @@ xng_p6 ng_p6_int ng_p6 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xpg_p7 c_phi7 pg_p7 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_p7_1 c_plo7 ng_p7_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_p7 ng_p7_int ng_p7 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xpg_p8 c_phi8 pg_p8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 4 um driver pfet
+xpg_p8 c_phi8 pg_p8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 3 um driver pfet
 xng_p8_1 c_plo8 ng_p8_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xng_p8 ng_p8_int ng_p8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 2 um driver nfet
-xpg_p9 c_phi9 pg_p9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 8 um driver pfet
+xng_p8 ng_p8_int ng_p8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 0.75 um driver nfet
+xpg_p9 c_phi9 pg_p9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 6 um driver pfet
 xng_p9_1 c_plo9 ng_p9_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xng_p9 ng_p9_int ng_p9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 4 um driver nfet
+xng_p9 ng_p9_int ng_p9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 1.5 um driver nfet
 xpg_p10 c_phi10 pg_p10 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_p10_1 c_plo10 ng_p10_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_p10 ng_p10_int ng_p10 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
@@ -103,12 +103,12 @@ xng_n6 ng_n6_int ng_n6 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xpg_n7 c_nhi7 pg_n7 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_n7_1 c_nlo7 ng_n7_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_n7 ng_n7_int ng_n7 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xpg_n8 c_nhi8 pg_n8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 4 um driver pfet
+xpg_n8 c_nhi8 pg_n8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 3 um driver pfet
 xng_n8_1 c_nlo8 ng_n8_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xng_n8 ng_n8_int ng_n8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 2 um driver nfet
-xpg_n9 c_nhi9 pg_n9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 8 um driver pfet
+xng_n8 ng_n8_int ng_n8 vdd vss sar_buffers_inverter wn=0.5 wp=1 ; 0.75 um driver nfet
+xpg_n9 c_nhi9 pg_n9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 6 um driver pfet
 xng_n9_1 c_nlo9 ng_n9_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
-xng_n9 ng_n9_int ng_n9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 4 um driver nfet
+xng_n9 ng_n9_int ng_n9 vdd vss sar_buffers_inverter wn=1 wp=2 ; 1.5 um driver nfet
 xpg_n10 c_nhi10 pg_n10 vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_n10_1 c_nlo10 ng_n10_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
 xng_n10 ng_n10_int ng_n10 vdd vss sar_buffers_inverter wn=0.42 wp=0.84

@@ -17,6 +17,6 @@ Each block has a short bench of its own in benches/, registered in signoff/brasa
 | vcm_tracking | power-down leakage (nA) | | 0.006 | 0.005 | 0.114 |
 | clock_gate | rising edges from release to the first that passes | 1 | 1 | 1 | 1 |
 | clock_gate | edges of clk_g while gated | 0 | 0 | 0 | 0 |
-| clock_gate | vdd current while gated, clock running (nA) | | 0.67 | 0.61 | 7.5 |
+| clock_gate | vdd current while gated, clock running (nA) | | 0.66 | 0.62 | 7.5 |
 
 The comparator's noise estimate is a row of the specification and is run by `signoff run` (comparator_noise). Its bench holds a second copy of the comparator in the integration phase through inductors on the integration nodes and multiplies the white input-referred density by 1/(2 t_int), with t_int from a transient of the first copy. Flicker noise is not integrated.
