@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 19 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,43 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - serious
      - Reversed order. On the entry edge the samplers open, the short closes and every bottom plate goes to vss, so both top plates fall together to about 0 V. The pull-downs close half a clock later.
      - entry bench, row entry_plate_min at three corners (entry from tracking and from conversion)
+   * - 12
+     - Reset during conversion at +90 % of full scale. The asynchronous reset closed the short and the pull-downs and drove the bottom plates to vss at one instant, with no half-clock order: -424 mV from clock 5 (tt) and -712 mV 2 ns after the rising edge of clock 3. Delaying the pull-downs alone still left -664 mV.
+     - serious
+     - Reset lands in the first step of an entry (samplers on, drivers off, short closed). The bottom plates go to vss on the first rising edge with pd high, and the pull-downs close half a clock later.
+     - entry bench (reset in clock 3, pd with reset in clock 5), row entry_plate_min at three corners; tests/rtl/sar_ctrl_tb.sv (reset in every clock)
+   * - 13
+     - Power-down entry in clock 3 at +90 % with the order of case 11. The short equalises the top plates within a nanosecond while the DAC still holds the MSB trial, so top_n falls by about 1 V and pulls the n-side MSB bottom plate to -715 mV at tt (clock 4: -453 mV). The entry bench had held entry at clock 8 only.
+     - serious
+     - Every entry spends one clock tracking before the bottom plates are grounded, so both top plates come back to the common mode first. This replaces the order of case 11.
+     - entry bench (pd entry in clock 3 and from tracking), row entry_plate_min at three corners; tests/rtl/sar_ctrl_tb.sv (entry at each of the 13 clocks)
+   * - 14
+     - Reset while asleep. With pd high and the clock gated, a reset that opens the pull-downs to close them half a clock later gets no later edge, so the top plates and vcm float for the rest of the sleep.
+     - serious
+     - The controller's idle output to the clock gate is high only once the pull-downs are closed, so the clock runs until the entry is complete.
+     - entry bench (100 ns reset pulse while asleep, pd with reset), row entry_asleep_float at three corners; tests/rtl/sar_ctrl_tb.sv (reset pulses while asleep, a reset held with pd high); planted fault vcm_pulldown_drain
+   * - 15
+     - Over-range input. Past full scale the top plates pass the rails in the MSB trial. A trial at tt gave 0 at -110 % and 1023 at +100 to +120 %, with the first code equal to the steady one, but no row kept it.
+     - minor
+     - No change to the circuit. An over-range bench converts -120, -110, +100, +110 and +120 % and then +30 % twice.
+     - overrange bench, rows overrange_wrap and overrange_recovery at tt
+   * - 16
+     - The first drawn comparator. Pair nets on tracks with unlike neighbours gave intn 1.2 fF more wiring than intp, an offset of 0.65 mV with no mismatch, and no decision for 1 mV at 0.80 V common mode at ff_hot.
+     - serious
+     - The cell is its own mirror image once the p and n nets are exchanged: split tracks, one centre crossing a pair, the input pair ABAB over BABA. The offset with no mismatch is -0.05 mV at tt.
+     - signoff/sar_comparator.toml (drc, lvs, comparator_speed at three corners); comparator_offset at 30 seeds on the extracted comparator
+   * - 17
+     - The vcm divider at the crossing of fast devices with high resistors and capacitors (ff, 85 C, 1.71 V): a time constant of 40.2 ns against 40 ns.
+     - minor
+     - Divider resistors of 12.5 um instead of 13 um (38.9 ns there).
+     - make crossings, recorded in the Crossings note; a row cannot set res or cap
+   * - 18
+     - The clock_gate block bench loaded the buffers with 8 and 4 um driver gates, and the comments of sar_buffers named the same, where the drivers have 6 and 3 um pfets and 1.5 and 0.75 um nfets.
+     - minor
+     - Loads and comments name the real sizes.
+     - clock_gate block bench at three corners (make blocks)
+   * - 19
+     - An asynchronous reset moves both flops of a dual-edge switch control at once, so the control can pulse for the skew between their reset paths.
+     - minor
+     - None yet. The pulse lasts only for the skew between the two reset paths, against switch time constants of nanoseconds, and reset then holds every control in its entry state.
+     - not simulated on transistors; the glitch watch of tests/rtl/sar_ctrl_tb.sv leaves the reset instant out

@@ -1,12 +1,12 @@
 # Block benches
 
-Each block has a short bench of its own in benches/, registered in signoff/brasar.toml but used by no row, so `signoff run` leaves it out. `make blocks` runs all of them at tt, ss_cold and ff_hot. The figures below are from that run on the schematic, with every block loaded by an estimate of its next stage.
+Each block has a short bench of its own in benches/, registered in signoff/brasar.toml but used by no row, so `signoff run` leaves it out. `make blocks` runs all of them at tt, ss_cold and ff_hot. The figures below are from one such run (`signoff sim signoff/brasar.toml` with the five benches at the three corners) on the schematic, with the comparator extracted from its layout and every block loaded by an estimate of its next stage.
 
 | bench | figure | target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| comparator_speed | decision for 1 mV at 0.70 V common mode (ns) | 20 | 4.36 | 9.44 | 2.85 |
-| comparator_speed | decision for 1 mV at 0.80 V common mode (ns) | 20 | 2.06 | 3.00 | 1.62 |
-| comparator_speed | vdd current at 13 decisions a microsecond (uA) | 9 | 5.10 | 5.01 | 5.36 |
+| comparator_speed | decision for 1 mV at 0.70 V common mode (ns) | 20 | 6.58 | 15.71 | 4.11 |
+| comparator_speed | decision for 1 mV at 0.80 V common mode (ns) | 20 | 3.11 | 4.74 | 2.35 |
+| comparator_speed | vdd current at 13 decisions a microsecond (uA) | 9 | 6.64 | 6.40 | 7.08 |
 | dac_settling | MSB plate time constant (ns) | 4 | 1.97 | 2.74 | 1.42 |
 | dac_settling | MSB settling to 0.25 LSB at the top plate (ns) | 30 | 10.2 | 15.5 | 7.0 |
 | sampler_tracking | tracking loop time constant (ns) | 10 | 6.97 | 8.77 | 5.63 |
@@ -40,4 +40,4 @@ signoff/sar_comparator.toml judges the layout on its own (DRC in KLayout and Mag
 | vdd current at 13 decisions a microsecond (uA) | 6.64 | 6.40 | 7.08 |
 | offset with no mismatch (mV) | -0.05 | -0.05 | -0.15 |
 
-The comparator_speed rows of the first table are the schematic's. The extraction gives 155.8 fF of wiring in all, of which 32.4 fF is on intp and 32.5 fF on intn, and 17.3 fF on setb and 17.4 fF on resetb.
+Before the comparator was drawn, its schematic with wire-load estimates gave 4.36, 9.44 and 2.85 ns for the decision at 0.70 V, 2.06, 3.00 and 1.62 ns at 0.80 V, and 5.10, 5.01 and 5.36 uA. The extraction gives 155.8 fF of wiring in all, of which 32.4 fF is on intp and 32.5 fF on intn, and 17.3 fF on setb and 17.4 fF on resetb.
