@@ -47,7 +47,7 @@ The figures below are from the schematic with the comparator extracted from its 
 | mean, sigma | -0.5, 0.53 | 0, 0 | +0.3, 0.48 | +0.8, 0.42 |
 | nominal devices | -1 | 0 | 0 | +1 |
 
-Every sample is within ±3 LSB. first_conversion, the first code after power-down release minus the steady code, is 0 in 39 of the 40 runs and -1 in one (seed 1 at +90 %, first code 972 against a steady 973), inside the ±1 LSB of the specification. The ideal code there is 972.8, so the input lies 0.2 LSB from an edge, and a difference far below one LSB between the first and the later conversions moves the code; the bench does not resolve it further. wake_edges is 1 in all 40 runs. No seed moves one input up and another down, which looks more like an offset than a gain error.
+Every sample is within ±3 LSB. first_conversion, the first code after power-down release minus the steady code, is 0 in 39 of the 40 runs and -1 in one (seed 1 at +90 %, first code 972 against a steady 973), inside the ±1 LSB of the specification. That input sits at 972.8 LSB on the ideal scale, 0.2 LSB below the edge of code 973, so a difference of a fraction of an LSB between the first and the later conversions moves the code. The bench does not resolve it further. wake_edges is 1 in all 40 runs. The nominal devices read -1 at -90 % and +1 at +90 %, so part of the error is a gain error that every seed shares.
 
 A run took 74 s of CPU (3272 s of user time for the 44 runs, four at a time).
 
