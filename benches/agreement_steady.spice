@@ -1,9 +1,5 @@
 * STEADY-STATE CONVERSION AT ONE INPUT
 * Included by the agreement bench once for each servo iteration, with vd set.
-* The edge is resolved to about 0.1 LSB (0.3 mV), finer than the fixture's
-* reltol holds a decision near threshold. Included after the fixture, so this
-* option is the one that counts.
-.option reltol=1e-4
 .param vd=0
 
 vinp vinp_bench 0 {0.75 + vd/2}

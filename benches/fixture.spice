@@ -1,7 +1,8 @@
 * TOLERANCE
-* With trtol at 7 and the default reltol of 1e-3, codes at ss_cold moved by
-* up to 2 LSB against runs at tighter tolerances.
-.option reltol=3e-4
+* With trtol at 7, reltol of 1e-3 moved codes at ss_cold by up to 2 LSB, and
+* 3e-4 still moved the first code after power-down by one against the steady
+* one at inputs a fraction of an LSB from an edge.
+.option reltol=1e-4
 
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 19 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - minor
      - None yet. The pulse lasts only for the skew between the two reset paths, against switch time constants of nanoseconds, and reset then holds every control in its entry state.
      - not simulated on transistors; the glitch watch of tests/rtl/sar_ctrl_tb.sv leaves the reset instant out
+   * - 20
+     - First conversion at ss_cold and -90 % with the comparator extracted: 50 against a steady 51, at the edge of first_conversion. The input sits 0.2 LSB above an edge, and the converter's benches ran at reltol 3e-4 (about 0.15 LSB).
+     - minor
+     - Converter benches at reltol 1e-4. The lower common mode of the first sample was ruled out (offset moves by under 0.01 mV from 0.70 to 0.75 V), and at 1e-4 the first and steady codes agree.
+     - convert bench, rows first_conversion and dc_error at three corners

@@ -74,8 +74,6 @@ Every converter figure below is from transistors with the controller in the loop
 
 The planted faults of this stage are caught in the same run: a vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, and a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS.
 
-The first conversion at ss_cold and -90 % reads one code below the steady one, inside its limit. The same bench with the schematic comparator reads 0 there, and the extracted comparator's offset moves by less than 0.01 mV between 0.70 and 0.75 V of common mode (ss_cold), so the lower common mode of the first sample is not the cause. It is listed in the design review with the runs made so far.
-
 The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, and the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note. The model rows (dnl_511, dnl_512, inl_full_scale and the model half of model_agreement), the logic and flow rows, and the planted model and logic faults are not built yet and stand in signoff/pending, with the specification's later work.
 
 ## Comparator layout

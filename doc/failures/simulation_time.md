@@ -18,4 +18,4 @@ signoff/brasar.toml sets `xtrtol=7` for every run, and the converter's benches u
 | 7 | 3e-4 | 358 | 665 | 149 |
 | 7 | 1e-4 | 358 | 665 | 161 |
 
-The converter's benches therefore run at trtol 7 and reltol 3e-4, and the agreement bench, which resolves the midscale edge to about 0.1 LSB, at reltol 1e-4. There the edge read +0.119 LSB at tt, the same as at trtol 1 and reltol 1e-3, with the same decision in each of the six iterations. The whole CI runs the benches on six cores to keep the runs from slowing each other.
+The converter's benches therefore ran at trtol 7 and reltol 3e-4, and the agreement bench, which resolves the midscale edge to about 0.1 LSB, at reltol 1e-4. Since the comparator was drawn every converter bench runs at 1e-4 (see the note on the first conversion at the simulator's tolerance). There the edge read +0.119 LSB at tt, the same as at trtol 1 and reltol 1e-3, with the same decision in each of the six iterations. The whole CI runs the benches on six cores to keep the runs from slowing each other.
