@@ -56,17 +56,17 @@ Every converter figure below is from transistors with the controller in the loop
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, -1, +1, 0 | -1, 0, 0, +1 | schematic, comparator extracted | convert |
-| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | -1, 0, 0, 0 | 0, 0, 0, 0 | schematic, comparator extracted | convert |
+| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | schematic, comparator extracted | convert |
+| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | schematic, comparator extracted | convert |
 | wake_edges | 1 edge | 1 | 1 | 1 | schematic, comparator extracted | convert |
 | function_error | 3 LSB | 1 | | | schematic, comparator extracted | function |
 | function_clocks | 13 | 13 | | | schematic, comparator extracted | function |
-| active_current | 150 uA | 39.4 | | | schematic, comparator extracted | power |
-| powerdown_current (85 C) | 1 uA | 0.0097 | | | schematic, comparator extracted | powerdown |
+| active_current | 150 uA | 39.3 | | | schematic, comparator extracted | power |
+| powerdown_current (85 C) | 1 uA | 0.0088 | | | schematic, comparator extracted | powerdown |
 | comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -3.78 to +3.21 | | | extracted | comparator_offset |
 | comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.17 | 0.12 | 0.22 | extracted | comparator_noise |
 | comparator_speed (1 mV at 0.70 V common mode, the project's own row) | 20 ns | 6.58 | 15.71 | 4.11 | extracted | comparator_speed |
-| entry_plate_min (the project's own row) | -400 mV | -280 | -261 | -285 | schematic, comparator extracted | entry |
+| entry_plate_min (the project's own row) | -400 mV | -279 | -261 | -285 | schematic, comparator extracted | entry |
 | entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | schematic, comparator extracted | entry |
 | overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | schematic, comparator extracted | overrange |
 | overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | schematic, comparator extracted | overrange |
@@ -111,4 +111,4 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Until every part is built signoff/brasar.toml ends on SIGNOFF OPEN, with each open item listed in signoff/pending with its reason. signoff/sar_comparator.toml, the drawn comparator on its own, ends on SIGNOFF PASS.
 
-A whole .ci/run took 546 s of wall time on a clean clone of this machine with an empty HOME (8 cores, benches on 6). By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 110 s, function 66 s, power 59 s, overrange 64 s, entry 37 s, powerdown 26 s, and the transistor servo 233 s a corner over its six runs. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.
+A whole .ci/run took 600 s of wall time on a clean clone of this machine with an empty HOME (8 cores, benches on 6). By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 117 s, function 117 s, power 93 s, overrange 74 s, powerdown 45 s, entry 38 s, and the transistor servo 229 s a corner over its six runs. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.

@@ -30,25 +30,25 @@ A run took 0.2 s of CPU (18.1 s of user time for the 90 runs, one at a time).
 
 The convert bench runs the whole converter with the controller in the loop at tt, at the four DC inputs, for ten mismatch samples (seeds 1 to 10). Its rows in signoff/brasar.toml ask for no samples, and `signoff sim --samples` draws only for rows that have them, so benches/mismatch.toml adds two rows at tt with 10 samples each: dc_error_mismatch on convert.error_lsb and first_conversion_mismatch on convert.first_delta_lsb. They hold each sample to the specification's limits of dc_error and first_conversion, because the error must hold on every die. `signoff sim` then also runs the four nominal cases of the included rows.
 
-The figures below are from the schematic with the comparator extracted from its layout, made by `make mismatch SWEEP_JOBS=4` (`signoff sim benches/mismatch.toml convert --corner tt -j 4`) on the converter with power-down and reset entry through tracking. The table gives dc_error, the steady code minus the ideal code, for each seed.
+The figures below are from the schematic with the comparator extracted from its layout, made by `make mismatch SWEEP_JOBS=6` (`signoff sim benches/mismatch.toml convert --corner tt -j 6`) on the converter with power-down and reset entry through tracking and the converter benches at reltol 1e-4. The table gives dc_error, the steady code minus the ideal code, for each seed.
 
 | seed | -90 % | -30 % | +30 % | +90 % |
 |---|---|---|---|---|
-| 1 | -1 | 0 | 0 | +1 |
+| 1 | -1 | 0 | 0 | 0 |
 | 2 | -1 | 0 | 0 | +1 |
-| 3 | -1 | 0 | 0 | 0 |
+| 3 | -1 | 0 | 0 | +1 |
 | 4 | 0 | 0 | +1 | +1 |
 | 5 | 0 | 0 | 0 | +1 |
 | 6 | -1 | 0 | 0 | +1 |
 | 7 | -1 | 0 | 0 | 0 |
 | 8 | 0 | 0 | +1 | +1 |
-| 9 | 0 | 0 | 0 | +1 |
+| 9 | -1 | 0 | 0 | +1 |
 | 10 | 0 | 0 | +1 | +1 |
-| mean, sigma | -0.5, 0.53 | 0, 0 | +0.3, 0.48 | +0.8, 0.42 |
+| mean, sigma | -0.6, 0.52 | 0, 0 | +0.3, 0.48 | +0.8, 0.42 |
 | nominal devices | -1 | 0 | 0 | +1 |
 
-Every sample is within ±3 LSB. first_conversion, the first code after power-down release minus the steady code, is 0 in 39 of the 40 runs and -1 in one (seed 1 at +90 %, first code 972 against a steady 973), inside the ±1 LSB of the specification. That input sits at 972.8 LSB on the ideal scale, 0.2 LSB below the edge of code 973, so a difference of a fraction of an LSB between the first and the later conversions moves the code. The bench does not resolve it further. wake_edges is 1 in all 40 runs. The nominal devices read -1 at -90 % and +1 at +90 %, so part of the error is a gain error that every seed shares.
+Every sample is within ±3 LSB. first_conversion, the first code after power-down release minus the steady code, is 0 in all 40 runs, and wake_edges is 1 in all of them, so mismatch does not make the first conversion differ from the hundredth at these inputs. The nominal devices read -1 at -90 % and +1 at +90 %, so part of the error is a gain error that every seed shares.
 
-A run took 74 s of CPU (3272 s of user time for the 44 runs, four at a time).
+A run took 106 s of CPU (4670 s of user time for the 44 runs, six at a time).
 
-An earlier run of the same sweep, before the comparator was drawn and before entry went through tracking, gave dc_error from -1 to +1 at every input and a first_conversion of 0 in all 40 runs, at 68 s of CPU a run.
+Two earlier runs of the same sweep, both at the converter benches' earlier reltol of 3e-4, are kept for the record. Before the comparator was drawn and before entry went through tracking, dc_error was -1 to +1 at every input and first_conversion 0 in all 40 runs, at 68 s of CPU a run. With the extracted comparator and the new entry, dc_error differed from the table above in three runs, seed 9 at -90 % (0 against -1) and seeds 1 and 3 at +90 % (+1 and 0 against 0 and +1), and first_conversion was -1 in one run (seed 1 at +90 %, first code 972 against a steady 973, an input 0.2 LSB below the edge of code 973), at 74 s of CPU a run. That difference is the simulator's tolerance (see the note on the first conversion at the simulator's tolerance).
