@@ -51,4 +51,4 @@ Every sample is within ±3 LSB. first_conversion, the first code after power-dow
 
 A run took 106 s of CPU (4670 s of user time for the 44 runs, six at a time).
 
-Two earlier runs of the same sweep, both at the converter benches' earlier reltol of 3e-4, are kept for the record. Before the comparator was drawn and before entry went through tracking, dc_error was -1 to +1 at every input and first_conversion 0 in all 40 runs, at 68 s of CPU a run. With the extracted comparator and the new entry, dc_error differed from the table above in three runs, seed 9 at -90 % (0 against -1) and seeds 1 and 3 at +90 % (+1 and 0 against 0 and +1), and first_conversion was -1 in one run (seed 1 at +90 %, first code 972 against a steady 973, an input 0.2 LSB below the edge of code 973), at 74 s of CPU a run. That difference is the simulator's tolerance (see the note on the first conversion at the simulator's tolerance).
+Two earlier runs of the same sweep, both at the converter benches' earlier reltol of 3e-4, are kept for the record. Before the comparator was drawn and before entry went through tracking, dc_error was -1 to +1 at every input and first_conversion 0 in all 40 runs, at 68 s of CPU a run. With the extracted comparator and the new entry, dc_error differed from the table above in three runs, seed 9 at -90 % (0 against -1) and seeds 1 and 3 at +90 % (+1 and 0 against 0 and +1), and first_conversion was -1 in one run (seed 1 at +90 %, first code 972 against a steady 973, an input 0.2 LSB below the edge of code 973), at 74 s of CPU a run. The same seed and input read 0 at 1e-4 in the table above, so that difference came from the simulator's tolerance (see the note on the first conversion at the simulator's tolerance).
