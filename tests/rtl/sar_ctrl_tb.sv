@@ -123,6 +123,12 @@ module sar_ctrl_tb;
     @(negedge clk);
     #0.5;
     check_return_to_input({where, ", first falling edge"});
+    check_plates_grounded(where);
+  endtask
+
+  // The next rising edge with pd high grounds the bottom plates, and the
+  // pull-downs close on the falling edge after it.
+  task automatic check_plates_grounded(input string where);
     @(posedge clk);
     #0.5;
     check(trk === 1'b0 && shrt === 1'b1 && p_lo === '1 && n_lo === '1 && p_hi === '0 && n_hi === '0,
@@ -262,13 +268,7 @@ module sar_ctrl_tb;
     #0.1;
     check_return_to_input("reset pulse while asleep");
     #100 rst_n = 1'b1;
-    @(posedge clk);
-    #0.5;
-    check(trk === 1'b0 && p_lo === '1 && n_lo === '1 && pdn === 1'b0,
-          "reset pulse while asleep: bottom plates to vss on the first edge");
-    @(negedge clk);
-    #0.5;
-    check(pdn === 1'b1 && idle === 1'b1, "reset pulse while asleep: pull-downs half a clock later");
+    check_plates_grounded("reset pulse while asleep");
     repeat (2) @(posedge clk);
     check(!gate_enable, "reset pulse while asleep: clock gated again");
     #(20 * PERIOD);
@@ -297,13 +297,7 @@ module sar_ctrl_tb;
       #100;
       @(negedge clk);
       rst_n = 1'b1;
-      @(posedge clk);
-      #0.5;
-      check(trk === 1'b0 && p_lo === '1 && n_lo === '1 && pdn === 1'b0,
-            $sformatf("pd with reset in clock %0d: bottom plates to vss on the first edge", clock_of_entry));
-      @(negedge clk);
-      #0.5;
-      check(pdn === 1'b1, $sformatf("pd with reset in clock %0d: pull-downs half a clock later", clock_of_entry));
+      check_plates_grounded($sformatf("pd with reset in clock %0d", clock_of_entry));
       #(15 * PERIOD);
       check_sleep_state($sformatf("asleep after pd with reset in clock %0d", clock_of_entry));
       check(!gate_enable, "clock gated after pd with reset");
@@ -325,13 +319,7 @@ module sar_ctrl_tb;
     check(gate_enable, "clock runs while reset is held");
     @(negedge clk);
     rst_n = 1'b1;
-    @(posedge clk);
-    #0.5;
-    check(trk === 1'b0 && p_lo === '1 && n_lo === '1 && pdn === 1'b0,
-          "release of a held reset while pd is high: bottom plates to vss on the first edge");
-    @(negedge clk);
-    #0.5;
-    check(pdn === 1'b1 && idle === 1'b1, "release of a held reset while pd is high: pull-downs half a clock later");
+    check_plates_grounded("release of a held reset while pd is high");
     repeat (3) @(posedge clk);
     check_sleep_state("asleep after a held reset");
     release_and_count("release after a held reset");
