@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-plot test signoff check blocks convert crossings mismatch clean
+.PHONY: all rtl layout layout-plot test signoff check blocks convert logic crossings mismatch clean
 
 all: rtl layout
 
@@ -41,6 +41,10 @@ check: test signoff
 # BENCHES WHILE DESIGNING
 convert: rtl layout
 	signoff sim signoff/brasar.toml convert --corner tt
+
+# The self-checking bench on the ideal model, in Icarus.
+logic:
+	signoff sim signoff/brasar.toml logic --out $(BUILD)/sim/logic
 
 BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clock_gate
 
