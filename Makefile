@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-plot test signoff check blocks convert crossings mismatch clean
+.PHONY: all rtl layout layout-plot test signoff check blocks convert crossings mismatch flow clean
 
 all: rtl layout
 
@@ -46,6 +46,10 @@ BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clo
 
 blocks: layout
 	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
+
+# CONTROLLER THROUGH THE OPENROAD FLOW
+flow:
+	signoff sim signoff/brasar.toml flow --out $(BUILD)/sim/flow
 
 # RECORDED SWEEPS
 # Neither runs in CI. Their figures are in the Crossings and Mismatch notes.
