@@ -139,22 +139,22 @@ module brasar_model (
   //   Q = sum(C_i) (vcm - vin) + C_top vcm
   real vcm;
   real held_p, held_n;
+  real total_p, total_n;
   real charge_p, charge_n;
 
   assign vcm = vref / 2.0;
 
-  function automatic real side_total(input bit side_n);
-    real total = 0.0;
-    for (int index = 0; index < BITS; index++)
-      total += side_n ? cap_n[index] : cap_p[index];
-    return total;
-  endfunction
-
   always @(negedge top) begin
     held_p = vinp;
     held_n = vinn;
-    charge_p = side_total(1'b0) * (vcm - held_p) + ctop_p * vcm;
-    charge_n = side_total(1'b1) * (vcm - held_n) + ctop_n * vcm;
+    total_p = 0.0;
+    total_n = 0.0;
+    for (int index = 0; index < BITS; index++) begin
+      total_p += cap_p[index];
+      total_n += cap_n[index];
+    end
+    charge_p = total_p * (vcm - held_p) + ctop_p * vcm;
+    charge_n = total_n * (vcm - held_n) + ctop_n * vcm;
   end
 
   // SETTLING OF THE MSB TRIAL
@@ -173,35 +173,34 @@ module brasar_model (
     first_trial = 1'b1;
 
   // TOP PLATES
-  // Charge balance of one side: Q = sum C_i (V_top - V_i) + C_top V_top, with
-  // V_i at vref (hi), vss (lo) or still at the input (drivers off).
-  function automatic real plate(input bit high, input bit low, input real held);
-    if (high)
-      return vref;
-    if (low)
-      return 0.0;
-    return held;
+  // Charge balance of one side, Q = sum C_i (V_top - V_i) + C_top V_top, so
+  //   V_top = (Q + sum C_i V_i) / (sum C_i + C_top)
+  // with V_i at vref (hi), vss (lo) or still at the held input (drivers off).
+  // The functions are static and inline the plate because Icarus runs them
+  // several times faster so.
+  function real top_p_voltage(input real residue);
+    real pull, target;
+    pull = 0.0;
+    for (int index = 0; index < BITS; index++) begin
+      target = p_hi[index] ? vref : (p_lo[index] ? 0.0 : held_p);
+      pull += cap_p[index] * (target + residue * (held_p - target));
+    end
+    return (charge_p + pull) / (total_p + ctop_p);
   endfunction
 
-  function automatic real top_voltage(input bit side_n, input real residue);
-    real pull = 0.0;
-    real total = 0.0;
-    real target, held, capacitance;
-    held = side_n ? held_n : held_p;
+  function real top_n_voltage(input real residue);
+    real pull, target;
+    pull = 0.0;
     for (int index = 0; index < BITS; index++) begin
-      capacitance = side_n ? cap_n[index] : cap_p[index];
-      target = side_n ? plate(n_hi[index], n_lo[index], held) : plate(p_hi[index], p_lo[index], held);
-      pull += capacitance * (target + residue * (held - target));
-      total += capacitance;
+      target = n_hi[index] ? vref : (n_lo[index] ? 0.0 : held_n);
+      pull += cap_n[index] * (target + residue * (held_n - target));
     end
-    if (side_n)
-      return (charge_n + pull) / (total + ctop_n);
-    return (charge_p + pull) / (total + ctop_p);
+    return (charge_n + pull) / (total_n + ctop_n);
   endfunction
 
   // COMPARATOR
   // Box-Muller on the model's own seed, one draw a decision.
-  function automatic real gaussian();
+  function real gaussian();
     real first, second;
     first = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
     second = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
@@ -218,8 +217,8 @@ module brasar_model (
     end else begin
       residue = first_trial && msb_tau > 0.0 ? $exp(-($realtime - switched_at) / msb_tau) : 0.0;
       first_trial = 1'b0;
-      top_p_volts = top_voltage(1'b0, residue);
-      top_n_volts = top_voltage(1'b1, residue);
+      top_p_volts = top_p_voltage(residue);
+      top_n_volts = top_n_voltage(residue);
       noise = noise_sigma > 0.0 ? noise_sigma * gaussian() : 0.0;
       comp <= top_n_volts - top_p_volts - offset + noise >= 0.0;
     end
