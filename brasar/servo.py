@@ -68,13 +68,45 @@ def servo(convert, codes, lsb, iterations=10, epsilon=EPSILON):
 
 
 def dnl(edges, code, lsb):
-    """Width of code less one LSB, from the edges of code and code + 1."""
+    """Width of code less one LSB, from the edges of code and code + 1.
+
+    A missing code has the usual DNL of -1. The servo of a missing code
+    settles on the transition that passes it by, so the code below it keeps
+    its full width.
+    """
     low, high = edges[code], edges[code + 1]
-    if low.missing or high.missing:
-        raise ValueError(f"code {code} or {code + 1} is missing, so its DNL is undefined")
+    if low.missing:
+        return -1.0
     return (high.volts - low.volts) / lsb - 1
+
+
+def missing_codes(edges):
+    return sorted(code for code, edge in edges.items() if edge.missing)
 
 
 def inl(edges, lsb):
     """(T(code) - T_ideal(code)) / LSB for every code that appeared."""
     return {code: (edge.volts - ideal_edge(code, lsb)) / lsb for code, edge in edges.items() if not edge.missing}
+
+
+def endpoint_inl(edges):
+    """INL of every code that appeared, against the line through the first and last edges.
+
+    The line takes out offset and gain, and its own step is the LSB.
+    """
+    present = sorted(code for code, edge in edges.items() if not edge.missing)
+    if len(present) < 2:
+        raise ValueError("endpoint INL needs at least two codes that appeared")
+    first, last = present[0], present[-1]
+    step = (edges[last].volts - edges[first].volts) / (last - first)
+    if not step > 0:
+        raise ValueError(f"the edges of codes {first} and {last} do not rise")
+    return {code: (edges[code].volts - edges[first].volts) / step - (code - first) for code in present}
+
+
+def worst(profile):
+    """(code, value) of the largest magnitude in {code: value}."""
+    if not profile:
+        raise ValueError("no value to pick from")
+    code = max(profile, key=lambda key: abs(profile[key]))
+    return code, profile[code]

@@ -2,7 +2,10 @@
 
 Run by signoff as a command bench. Every iteration converts the servo's
 input once on the schematic with the controller in the loop, at the corner
-that signoff names, and the code is read from that run's log.
+that signoff names, and the code is read from that run's log. The same code's
+edge is then found by the servo over the real-number model, with parameters
+from the model bench's block runs at the same corner, and the two edges are
+compared.
 """
 
 import argparse
@@ -12,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model_servo
+from .model_bench import block_parameters
 from .ngspice_log import LogError, read_file
 from .servo import servo
 
@@ -44,6 +49,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--code", type=int, default=512)
     parser.add_argument("--iterations", type=int, default=6)
+    parser.add_argument("--model-iterations", type=int, default=10)
     arguments = parser.parse_args(argv)
 
     try:
@@ -84,6 +90,21 @@ def main(argv=None):
         sys.exit(f"code {arguments.code} never appeared in {arguments.iterations} iterations")
     print(f"midscale_transistor_mv = {edge.volts * 1e3:.6f}")
     print(f"midscale_transistor_lsb = {edge.volts / LSB:.6f}")
+
+    # MODEL HALF
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    try:
+        parameters = block_parameters(model_folder, header, netlist, float(os.environ.get("SIGNOFF_VREF") or VREF))
+        model_edges, _ = model_servo.run(model_folder / "servo", parameters, [arguments.code],
+                                         arguments.model_iterations)
+    except (LogError, model_servo.ModelError, ValueError) as error:
+        sys.exit(f"model servo failed: {error}")
+    model_edge = model_edges[arguments.code]
+    if model_edge.missing:
+        sys.exit(f"code {arguments.code} never appeared on the model in {arguments.model_iterations} iterations")
+    print(f"midscale_model_lsb = {model_edge.volts / LSB:.6f}")
+    print(f"midscale_delta_lsb = {(model_edge.volts - edge.volts) / LSB:.6f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from brasar.servo import CODES, dnl, ideal_code, ideal_edge, inl, servo
+from brasar.servo import CODES, Edge, dnl, endpoint_inl, ideal_code, ideal_edge, inl, missing_codes, servo, worst
 
 LSB = 3.0 / 1024
 ALL_CODES = range(1, CODES)
@@ -64,12 +64,14 @@ def test_offset_moves_every_edge_alike():
         assert (edge.volts - ideal_edge(code, LSB)) / LSB == pytest.approx(-0.4, abs=0.01)
 
 
-def test_removed_code_is_reported_missing():
+def test_removed_code_is_reported_missing_with_a_dnl_of_minus_one():
+    # Inputs of code 700 convert to 699, so 699 is two LSB wide.
     edges = servo(converter(removed={700}), [699, 700, 701], LSB, iterations=10)
     assert edges[700].missing
     assert not edges[699].missing and not edges[701].missing
-    with pytest.raises(ValueError, match="missing"):
-        dnl(edges, 699, LSB)
+    assert missing_codes(edges) == [700]
+    assert dnl(edges, 700, LSB) == -1
+    assert dnl(edges, 699, LSB) == pytest.approx(1, abs=0.03)
 
 
 def test_edges_do_not_depend_on_the_order_of_codes():
@@ -108,3 +110,31 @@ def test_dnl_of_a_wide_code_is_positive():
 def test_converter_that_drops_a_code_fails():
     with pytest.raises(ValueError, match="no code"):
         servo(lambda inputs: {}, [512], LSB)
+
+
+def test_endpoint_inl_takes_out_offset_and_gain():
+    edges = servo(converter(gain_error=0.004, offset_lsb=0.3), [1, 300, 512, 700, 1023], LSB, iterations=12)
+    profile = endpoint_inl(edges)
+    assert profile[1] == pytest.approx(0, abs=1e-12) and profile[1023] == pytest.approx(0, abs=1e-12)
+    assert max(abs(value) for value in profile.values()) < 0.03
+
+
+def test_endpoint_inl_of_a_bowed_converter():
+    # Edges of codes 1, 512 and 1023 only, with the middle one half an LSB high.
+    edges = servo(converter(), [1, 512, 1023], LSB, iterations=12)
+    edges[512] = Edge(512, edges[512].volts + 0.5 * LSB, False)
+    assert endpoint_inl(edges)[512] == pytest.approx(0.5, abs=0.03)
+
+
+def test_endpoint_inl_leaves_out_missing_codes():
+    edges = servo(converter(removed={700}), [1, 699, 700, 701, 1023], LSB, iterations=12)
+    assert 700 not in endpoint_inl(edges)
+
+
+def test_worst_picks_the_largest_magnitude_with_its_sign():
+    assert worst({10: 0.6, 20: -0.8}) == (20, -0.8)
+    assert worst({10: -0.6, 20: 0.8}) == (20, 0.8)
+    assert worst({20: -0.8, 10: 0.6}) == (20, -0.8)
+    assert worst({20: 0.8, 10: -0.6}) == (20, 0.8)
+    with pytest.raises(ValueError):
+        worst({})
