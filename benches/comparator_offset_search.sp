@@ -1,8 +1,11 @@
 comparator input-referred offset by successive approximation
 
-* One short transient a decision, each from a fresh operating point with the
-* input source altered, so no netlist is parsed again between decisions.
-* The offset is the input inp - inn at which outp flips, as in the ramp bench.
+* One short transient a step, each from a fresh operating point with the input
+* source altered, so no netlist is parsed again between steps. The offset is the
+* input inp - inn at which outp flips, as in the ramp bench. Each transient
+* makes two decisions at its input and reads the second, because the first
+* decision from the operating point read the offset 0.06 mV lower than the
+* ramp bench at tt.
 .option reltol=1e-5
 
 * SUPPLIES
@@ -18,7 +21,7 @@ xbufp2 clk clkmid vddbuf vddbuf sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.
 xbufn2 clk clkmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RESET
-* Released 18 ns before the decision, so outp starts each decision low.
+* Released 18 ns before the first decision, so outp starts each step low.
 vrstgen rstgen 0 pwl(0 {vdd} 18n {vdd} 19n 0)
 rrstgen rstgen rst 50
 
@@ -40,17 +43,17 @@ set num_threads=1
 save outp vddbuf
 
 * SEARCH
-* Twelve decisions over +-40 mV leave a bracket of 0.02 mV. An input near the
+* Twelve steps over +-40 mV leave a bracket of 0.02 mV. An input near the
 * threshold can leave the latch slow, so outp is read at the end of the
-* evaluation phase, 36 ns after the clock edge.
+* second evaluation phase, 36 ns after its clock edge.
 let low = -40m
 let high = 40m
 let decision = 0
 while decision < 12
   let middle = (low + high)/2
   alter vdiff dc = $&middle
-  tran 0.5n 75n
-  meas tran out find v(outp) at=74.5n
+  tran 0.5n 152n
+  meas tran out find v(outp) at=151.4n
   let half = mean(v(vddbuf))/2
   if out > half
     let high = middle

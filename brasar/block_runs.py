@@ -59,7 +59,7 @@ class BlockRuns:
         self.cpu_seconds = {}
         # Not every bench deck sets one thread itself, and ngspice reads this
         # file from the folder it runs in.
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     def run(self, name, names):
         bench = self.benches / f"{name}.sp"
