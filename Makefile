@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-plot test signoff check blocks convert crossings mismatch clean
+.PHONY: all rtl layout layout-plot test signoff check blocks convert model crossings mismatch model-samples clean
 
 all: rtl layout
 
@@ -47,6 +47,10 @@ BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clo
 blocks: layout
 	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
+# The model bench once on nominal devices at each corner.
+model: layout
+	signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/model
+
 # RECORDED SWEEPS
 # Neither runs in CI. Their figures are in the Crossings and Mismatch notes.
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high
@@ -72,6 +76,11 @@ mismatch: rtl layout
 	  -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/convert || status=1; \
 	$(PYTHON) -m brasar.sweep $(BUILD)/mismatch/*/spec || status=1; \
 	exit $$status
+
+# The model rows' own 30 samples at each corner, as signoff run draws them.
+model-samples: layout
+	$(CPU_TIME) signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot \
+	  -j $(SWEEP_JOBS) --out $(BUILD)/model-samples
 
 clean:
 	rm -rf $(BUILD)

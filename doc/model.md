@@ -1,0 +1,114 @@
+# Real-number model
+
+The model (model/brasar_model.sv) wraps the controller rtl/sar_ctrl.sv, the same file that runs in ngspice through d_cosim, in a charge-balance description of the two DAC sides and a comparator with offset and noise. It compiles with `iverilog -g2012` and takes its numbers from a parameter file, which the model bench writes from ngspice runs of the blocks at the corner and mismatch sample under test. The servo over the model gives the DNL of codes 511 and 512 and the endpoint INL, which the specification asks for at 30 samples a corner and which the transistor-level converter is too slow to give.
+
+## Model
+
+The clock reaches the controller through the clock buffer's gate, a latch that is transparent while clk is low and holds enable = !(pd && idle). Everything else follows the controller's switch controls.
+
+- Sampling. The top plates and the short open on the same falling edge (clock 1). Each side's top-plate charge is fixed there, with every bottom plate at its input and the top plate at vcm = vref / 2: Q = sum(C_i) (vcm - vin) + C_top vcm.
+- Conversion. A side's top plate is the charge balance of its eleven capacitors (bits 9 to 0 and the dummy) and its own parasitic to vss, V_top = (Q + sum C_i V_i) / (sum C_i + C_top), with each bottom plate at vref (hi), vss (lo) or still at the held input (drivers off).
+- Comparator. At each rising edge of cmp, comp = (top_n - top_p - offset + noise >= 0), with noise a Gaussian of sigma noise_mv drawn for each decision from the model's own seed (`+seed=N`, default 1). A tie keeps the bit, so the ideal model converts exactly to floor(512 + vd / LSB).
+- MSB settling. At the MSB decision every bottom plate still lacks exp(-t / msb_tau) of its step from the held input, with t the time from the clock edge that switches the drivers to the rising edge of cmp (38.5 ns at 13 MHz). Later trials are taken as settled.
+
+Without `+params=FILE` the model is ideal. A parameter file holds one `name = value` line for every parameter below, and a missing file, a line of another form, an unknown or repeated name, a missing name or a negative value stops the model with $fatal.
+
+| parameter | unit | block run | what it is |
+|---|---|---|---|
+| cp9_ff to cp0_ff, cpd_ff | fF | dac_mismatch | side p bit capacitances and dummy, each with its own mismatch draw |
+| cn9_ff to cn0_ff, cnd_ff | fF | dac_mismatch | side n, likewise |
+| ctop_p_ff, ctop_n_ff | fF | top_plate_load, plus cwire_top_p and cwire_top_n of spice/brasar_core.spice | each top plate's parasitic to vss |
+| offset_mv | mV | comparator_offset_search | input inp - inn at which outp flips, inp on top_n |
+| noise_mv | mV rms | comparator_noise | an estimate from .noise, because the devices are silent in a transient |
+| msb_tau_ns | ns | dac_settling | time constant of the MSB bottom plate's rising step |
+| vref_v | V | SIGNOFF_VREF | reference |
+
+The model leaves out charge injection of the top-plate switches, the comparator's kickback and its memory of the last decision, the samplers' tracking error, reference droop and any settling after the MSB trial. Its midscale edge agrees with the transistors' within 0.08 LSB at tt (see Agreement below).
+
+## Block runs
+
+The model bench (`python3 -m brasar.model_bench`, bench model of signoff/brasar.toml) runs once for each corner and sample. It composes each block run from a bench deck of benches/ with signoff's header and netlist after the deck's title line, runs it in the run's own folder with one thread, reads its figures strictly (brasar/ngspice_log.py) and writes params.txt there. Nothing is shared between runs. A failed run or a missing or garbled value stops the bench with a non-zero exit.
+
+- dac_mismatch reads every bit of both arrays in one .ac run, so one sample draws both sides independently.
+- top_plate_load drives both top plates in antiphase at 1 MHz, as the DAC moves them, with each side's bottom plates following its top plate. The bit capacitances then carry no current, and each source reads the array's top-plate wiring, the junctions of the vcm switches and of the short, twice the coupling between the plates and the extracted comparator's input with its clock low (precharge, as at sampling and before each decision). The core's 10 fF wire to the comparator is added from spice/brasar_core.spice, because the core is not a cell of its own.
+- comparator_offset_search finds the extracted comparator's threshold in twelve steps over ±40 mV (a 0.02 mV bracket). Each step is a 152 ns transient from the operating point with the input source altered, and the second of its two decisions is read (see the note "Offset search read low from the operating point").
+- comparator_noise is the project's noise bench. Its transient now has a 40 ps largest step, which moved noise_mv by at most 0.05 % (0.11618 to 0.11623 mV at ss_cold, unchanged at tt and ff_hot) and cut its CPU time from about 19 s to 3 to 5 s.
+- dac_settling is the project's MSB settling bench.
+
+Every deck of one sample runs with the same seed, so the draws of the comparator and of the arrays come from one random sequence, applied to different devices.
+
+## Servo
+
+The servo (brasar/servo.py, damped, epsilon 2/3, N = 10) runs over every code from 1 to 1023 at once. Each iteration is one Icarus run of model/brasar_servo_tb.sv, which converts each code's input once in steady state (after reset and one discarded conversion) and writes the codes. The codes are converted independently, because the model holds no state from one conversion to the next other than its noise sequence, so one pass gives all three figures. Iteration k draws its noise from seed 100 s + k, with s the sample's seed (1 on nominal devices). The harness is compiled in the run's folder from the project's sources on every run.
+
+| figure | meaning |
+|---|---|
+| dnl_511_lsb, dnl_512_lsb | width of the code less one LSB, from the edges of the code and of the code above |
+| inl_lsb | largest magnitude of the endpoint INL (the line through the edges of codes 1 and 1023, in its own LSB) over every code that appeared |
+| inl_code | the code where it lies |
+| missing_codes | codes that never appeared, each also printed as "missing code N" with a DNL of -1 |
+
+A missing code's integrator settles on the transition that passes it by, so the code below it keeps its full width in the DNL.
+
+## Results
+
+Every figure in this section is a model figure, with parameters from the schematic blocks and the comparator extracted from its layout.
+
+On nominal devices at tt (`signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1`):
+
+| figure | value |
+|---|---|
+| dnl_511_lsb | -0.024 |
+| dnl_512_lsb | +0.049 |
+| inl_lsb | 0.188 (code 977) |
+| missing_codes | 0 |
+| unit capacitance (fF) | 5.445 |
+| ctop_p_ff, ctop_n_ff | 219.48, 219.13 (209.48 and 209.13 from top_plate_load) |
+| offset_mv | -0.068 |
+| noise_mv | 0.172 |
+| msb_tau_ns, residue | 1.972, 3.4e-9 |
+
+The nominal INL and DNL are the servo's noise. The comparator's 0.17 mV rms is 0.06 LSB a decision, and the last steps of a damped servo at N = 10 leave a few hundredths of an LSB of it on every edge, so the worst of 1023 edges reaches about 0.19 LSB.
+
+With three mismatch samples at tt (`signoff sim signoff/brasar.toml model --corner tt --samples 3 -j 1`, seeds 1 to 3):
+
+| seed | offset_mv | dnl_511_lsb | dnl_512_lsb | inl_lsb |
+|---|---|---|---|---|
+| 1 | +0.010 | +0.064 | -0.012 | 0.219 |
+| 2 | -1.572 | -0.117 | -0.013 | 0.203 |
+| 3 | -1.201 | 0.000 | +0.111 | 0.218 |
+
+MODEL_SAMPLES_TABLE
+
+A model run took 17.7 s of CPU at tt on nominal devices, of which the block runs took 8.4 s (dac_mismatch 0.2, top_plate_load 0.3, comparator_offset_search 3.1, comparator_noise 3.0, dac_settling 1.9) and the servo's ten Icarus runs 8.1 s. Over the three samples and the nominal run above, runs took 18.3 s on average (73.3 s of user time for four runs, one at a time).
+
+## Agreement
+
+The agreement bench (`python3 -m brasar.transistor_servo --code 512 --iterations 6`) finds the edge of code 512 on the transistors (schematic, comparator extracted) by the servo at N = 6, then makes the model's block runs at the same corner in its folder's model/ and finds the same edge by the servo at N = 10 over the model. It prints midscale_transistor_lsb, midscale_model_lsb and their difference midscale_delta_lsb (model less transistors), which the row model_agreement holds within ±0.5 LSB.
+
+At tt (`signoff sim signoff/brasar.toml agreement --corner tt -j 1`, 229 s of CPU for the whole run):
+
+| figure | value |
+|---|---|
+| midscale_transistor_lsb | -0.119 |
+| midscale_model_lsb | -0.036 |
+| midscale_delta_lsb | +0.083 |
+
+The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the difference is within what the two servos resolve. ss_cold and ff_hot were not run here.
+
+## Planted fault
+
+tests/faults/dac_bit8_units.patch writes bit 8 of sar_dac_array with 255 units. Both arrays use the cell, so code 511 widens by about one LSB (1.002 LSB by charge balance). The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of the project with the patch applied, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read dnl_511_lsb = +1.017 and missed the row (20.3 s of CPU).
+
+## Tests
+
+tests/test_model.py runs the model in Icarus through the same converter class as the bench, with few codes, no noise and 14 servo iterations:
+
+- the ideal model, with and without the ideal parameter file (tests/cases/model_ideal.params), converts ten inputs to floor(512 + vd / LSB);
+- known capacitor sets give the DNL of codes 511 and 512 that charge balance gives, within 0.01 LSB: bit 8 one unit short on side p, on side n and on both (+0.501, +0.501, +1.002 at code 511), one unit long (-0.499), and with side p's plate loaded by its own capacitance, where the same error reads +0.334 on side p and +0.668 on side n;
+- a 1 mV offset moves the edges of codes 100, 512 and 900 by +0.341 LSB;
+- the same seed gives the same codes and another seed other codes;
+- bit 9 one unit short on both sides leaves code 511 missing, with a DNL of -1;
+- bad parameter files and failed, silent or garbled block runs raise.
+
+Note that a bit error gives the same DNL whichever side it is on. Side p's bits set in the trial go to vref while side n's go to vss, so both sides' errors move an edge the same way, and only a difference between the sides' top-plate loads tells them apart.
