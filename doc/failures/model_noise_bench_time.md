@@ -1,6 +1,6 @@
 # Model bench over its CPU budget
 
-The first model run took about 34 s of CPU at tt, against a budget of about 30 s for each of the 90 runs in CI. The comparator_noise deck alone took 19 s.
+The first block runs of the model took 24 s of CPU at tt on nominal devices, of which the comparator_noise deck took 19 s. With the servo's 8 s a model run would have taken about 33 s, against a budget of about 30 s for each of the 90 runs in CI.
 
 ## Cause
 
