@@ -78,7 +78,22 @@ With three mismatch samples at tt (`signoff sim signoff/brasar.toml model --corn
 | 2 | -1.572 | -0.117 | -0.013 | 0.203 |
 | 3 | -1.201 | 0.000 | +0.111 | 0.218 |
 
-MODEL_SAMPLES_TABLE
+The model rows' own samples, 30 a corner with seeds 1 to 30, were run with the command of `make model-samples` (`signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot -j 2`, run directly, which also runs each corner once on nominal devices for dnl_511_typical). No code was missing in any of the 93 runs. The rows judge mean plus and minus 3 sigma.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dnl_511_lsb, mean and sigma | | -0.013, 0.069 | +0.001, 0.060 | -0.007, 0.072 |
+| dnl_511_lsb, mean ± 3 sigma | ±0.5 | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 |
+| dnl_512_lsb, mean and sigma | | -0.002, 0.054 | -0.004, 0.035 | -0.016, 0.055 |
+| dnl_512_lsb, mean ± 3 sigma | ±0.5 | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 |
+| inl_lsb, mean + 3 sigma (stretch) | 1 | 0.291 | 0.217 | 0.336 |
+| offset_mv, mean ± 3 sigma | | -3.75 to +3.25 | -3.73 to +3.34 | -3.82 to +3.22 |
+| nominal devices: dnl_511, dnl_512, inl (LSB) | | -0.024, +0.049, 0.188 | -0.024, +0.076, 0.168 | -0.024, +0.049, 0.272 |
+| nominal devices: offset_mv, noise_mv, msb_tau_ns | | -0.068, 0.172, 1.97 | -0.029, 0.116, 2.74 | -0.088, 0.223, 1.42 |
+
+Every row is met at every corner, with the worst at ff_hot, where the units are smallest and the noise largest. The offset's spread at tt agrees with that of the ramp bench over the same 30 seeds (-3.78 to +3.21 mV, brasar, section Results). The nominal dnl_511 is the same at the three corners because the unit scales alike on both sides and the servo's steps come out the same.
+
+The 93 runs took 1704 s of user time, two at a time, so 18.3 s of CPU a run, and 890 s of wall time.
 
 A model run took 17.7 s of CPU at tt on nominal devices, of which the block runs took 8.4 s (dac_mismatch 0.2, top_plate_load 0.3, comparator_offset_search 3.1, comparator_noise 3.0, dac_settling 1.9) and the servo's ten Icarus runs 8.1 s. Over the three samples and the nominal run above, runs took 18.3 s on average (73.3 s of user time for four runs, one at a time).
 
