@@ -45,8 +45,8 @@ lholdn hold xheld.intn 1
 noise v(xheld.intp, xheld.intn) vdiff lin 1 100meg 100meg
 
 * The held copy is stiff with 1 H in a transient, so its inductors are shorted first.
-* A 40 ps largest step reads t_int within 0.1 % of a 10 ps one (4 ps at ss_cold) at about
-* a quarter of the CPU time.
+* A 40 ps largest step reads t_int within 0.1 % of a 10 ps one (4 ps at ss_cold, this
+* bench on the extracted comparator at three corners) at about a quarter of the CPU time.
 alter lholdp = 1n
 alter lholdn = 1n
 save clk xfree.setb xfree.resetb vddbuf

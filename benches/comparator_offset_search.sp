@@ -5,7 +5,7 @@ comparator input-referred offset by successive approximation
 * input inp - inn at which outp flips, as in the ramp bench. Each transient
 * makes two decisions at its input and reads the second, because the first
 * decision from the operating point read the offset 0.06 mV lower than the
-* ramp bench at tt.
+* ramp bench (extracted comparator, nominal devices, tt).
 .option reltol=1e-5
 
 * SUPPLIES
