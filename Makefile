@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch clean
+.PHONY: all rtl layout layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
 
 all: rtl layout
 
@@ -89,6 +89,18 @@ mismatch: rtl layout
 model-samples: layout
 	$(CPU_TIME) signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/model-samples
+
+# DATASHEET PLOTS
+# The runs behind the datasheet's curves, then the pictures in doc/ from them.
+# The plots need matplotlib (pip install -e '.[plots]').
+DATASHEET_RUNS := $(BUILD)/datasheet
+
+plots: rtl layout
+	signoff sim signoff/brasar.toml power --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/power
+	signoff sim signoff/brasar.toml comparator_offset --corner tt -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/offset
+	signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model
+	$(PYTHON) -m brasar.plots --edges $(DATASHEET_RUNS)/model/spec/model/tt/edges.csv \
+	  --offset $(DATASHEET_RUNS)/offset --power $(DATASHEET_RUNS)/power --out doc
 
 clean:
 	rm -rf $(BUILD)

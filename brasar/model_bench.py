@@ -38,6 +38,14 @@ def block_parameters(folder, header, netlist, vref):
     return path
 
 
+def write_edges(path, edges):
+    """Every code's edge in LSB from the ideal midscale, for the datasheet's plots."""
+    with open(path, "w") as table:
+        table.write("code,edge_lsb,missing\n")
+        for code in sorted(edges):
+            table.write(f"{code},{edges[code].volts / model_servo.LSB:.6f},{int(edges[code].missing)}\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--iterations", type=int, default=10)
@@ -53,6 +61,7 @@ def main(argv=None):
         codes = range(arguments.first, arguments.last + 1)
         edges, converter = model_servo.run(folder / "servo", parameters, codes, arguments.iterations, seed)
         results = model_servo.figures(edges)
+        write_edges(folder / "edges.csv", edges)
     except (LogError, model_servo.ModelError, ValueError) as error:
         sys.exit(f"model bench failed: {error}")
 

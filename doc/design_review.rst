@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - dnl_511 at ff_hot with 0.5 mV rms of comparator noise. The damped servo leaves 0.54 sigma of noise on each edge, so noise alone gives 0.39 LSB at 3 sigma and the total reaches 0.49 to 0.52 LSB.
      - serious
      - Noise term budgeted as 2.3 sigma_n. The comparator's integration capacitance is set for 0.3 mV rms at ff_hot.
-     - comparator_noise bench at every corner; rows dnl_511 and dnl_512 wait for the model (listed in signoff/pending)
+     - comparator_noise bench at every corner; model bench, rows dnl_511 and dnl_512 at 30 seeds a corner (worst mean minus 3 sigma -0.222 LSB at ff_hot, where the noise estimate is 0.22 mV)
    * - 3
      - powerdown_current at tt and 85 C with the 13 MHz clock running. The clock buffer and the controller's clock pins keep switching, 0.4 to 1.3 uA against 1 uA.
      - serious
@@ -112,3 +112,28 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - minor
      - Converter benches at reltol 1e-4. The lower common mode of the first sample was ruled out (offset moves by under 0.01 mV from 0.70 to 0.75 V), and at 1e-4 the first and steady codes agree.
      - convert bench, rows first_conversion and dc_error at three corners
+   * - 21
+     - Self-checking logic bench. The stimulus read the reference frame counter in the same time step as the rising edge that updates it, and Icarus ordered the two differently from edge to edge, so waits missed whole frames (2187 conversions where 1088 were asked for) and an entry could land a frame late while every check still passed.
+     - minor
+     - The waits read the counter 0.5 ns after the edge, and pd and rst_n move from there.
+     - logic bench, rows logic_bench and logic_reset (1091 conversions); planted fault sar_lsb_decision
+   * - 22
+     - Model run over its CPU budget. The first block runs took 24 s at tt, 19 s of it in the noise deck's transient with a 10 ps largest step, so a model run came to about 33 s against the 30 s that 90 runs in CI allow.
+     - minor
+     - A 40 ps largest step in the noise deck's transient, which moved noise_mv by at most 0.05 %. A model run takes about 18 s.
+     - comparator_noise row at three corners; model bench, CPU seconds of each block run in its log
+   * - 23
+     - Offset search from the operating point. Each step of the first search made one decision from the DC solution and read -0.127 mV on nominal devices at tt, outside the ramp bench's bracket of -0.102 to -0.002 mV.
+     - minor
+     - Two decisions a step, the second read (-0.068 mV, inside the bracket).
+     - model bench (offset_mv over 30 seeds agrees with comparator_offset); agreement bench at three corners
+   * - 24
+     - A test of the model that moved a bit error to the other side expected the DNL to change sign. With complementary switching, side p's trial bits go to vref while side n's go to vss, so both sides' errors move an edge the same way, and the test would have passed a model with the sides swapped.
+     - minor
+     - The tests tell the sides apart by an unequal top-plate load (+0.334 LSB on side p and +0.668 LSB on side n for the same error).
+     - tests/test_model.py
+   * - 25
+     - The stock flow's LVS of the routed controller stops in KLayout's netlist reader, because the platform's tie cell holds resistors valued 'short'.
+     - minor
+     - None in the project, since the platform is the installed flow's own. The flow bench stops after the flow's KLayout DRC, and the routed controller is not compared with its netlist.
+     - not covered; flow bench (routing and KLayout DRC only)

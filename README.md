@@ -45,14 +45,14 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 | vref | in | 1.5 V reference, also the n-well of the DAC drivers |
 | vdd, vss | supply | 1.71 to 1.89 V |
 | clk | in | 13 MHz, 13 clocks a conversion |
-| rst_n | in | asynchronous reset of the controller, released while clk is low; while it is low the samplers track the input and the clock runs |
+| rst_n | in | asynchronous reset of the controller, released while clk is low, within a quarter period of the falling edge; while it is low the samplers track the input and the clock runs |
 | pd | in | power-down, high to sleep, synchronous to clk |
 | data[9:0] | out | offset binary code, floor(512 + Vd / LSB) |
 | valid | out | one clock high when data is new |
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, the comparator extracted from its layout and the other blocks from their schematics with estimated wire loads ("schematic, comparator extracted"). The comparator's own figures are from its extracted netlist ("extracted"). All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, the comparator extracted from its layout and the other blocks from their schematics with estimated wire loads ("schematic, comparator extracted"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the schematic blocks and the extracted comparator at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -70,17 +70,31 @@ Every converter figure below is from transistors with the controller in the loop
 | entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | schematic, comparator extracted | entry |
 | overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | schematic, comparator extracted | overrange |
 | overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | schematic, comparator extracted | overrange |
-| midscale edge by the transistor servo at N = 6 | | -0.12 LSB | -0.12 LSB | -0.12 LSB | schematic, comparator extracted | agreement |
+| dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | model | model |
+| dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | model | model |
+| inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.291 | 0.217 | 0.336 | model | model |
+| dnl_511_typical (nominal devices, the project's own row) | ±0.5 LSB | -0.024 | | | model | model |
+| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | +0.083 | +0.070 | +0.083 | model, and schematic with the comparator extracted | agreement |
+| midscale edge by the transistor servo at N = 6 | | -0.119 LSB | -0.119 LSB | -0.119 LSB | schematic, comparator extracted | agreement |
+| logic_bench (failed checks of 130712, 1091 conversions) | 0 | 0 | | | RTL with the ideal model | logic |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL with the ideal model | logic |
+| flow_setup_slack (worst of slow and fast) | 0 ns | 1.91 | | | routed controller, OpenRCX | flow |
+| flow_hold_slack (worst of slow and fast) | 0 ns | 0.17 | | | routed controller, OpenRCX | flow |
+| flow_violations (detailed routing and KLayout DRC) | 0 | 0 | | | routed controller | flow |
 
-The planted faults of this stage are caught in the same run: a vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, and a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS.
+Four planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS, bit 8 of the DAC array written with 255 units fails dnl_511_typical (dnl_511 +1.017 LSB in a recorded run on a patched copy), and a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench.
 
-The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, and the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note. The model rows (dnl_511, dnl_512, inl_full_scale and the model half of model_agreement), the logic and flow rows, and the planted model and logic faults are not built yet and stand in signoff/pending, with the specification's later work.
+The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
 
 ## Comparator layout
 
 ![sar_comparator layout](doc/sar_comparator_layout.png)
 
 The comparator is 17.17 um by 45.49 um (781 um², signoff's sar_comparator.area_um2), with 155.8 fF of extracted wiring. Its input pair is eight 2 um fingers a device in two rows, common-centroid with dummies at the row ends, and the cell is its own mirror image once the p and n nets are exchanged, except for the one-sided reset devices of the SR latch. `make layout` writes build/layout/sar_comparator.gds, and `make layout-plot` redraws the picture from it.
+
+## Controller layout
+
+The controller is synthesised, placed and routed by the machine's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/sar_ctrl.sdc), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) standard-cell corners at 13 MHz with a 5 % derate. It holds 334 cells besides fill and tap cells (78 flip-flops), 4004 um² of them in a 7292 um² core, by the flow bench of CI's run. The flow's own LVS is not run, because it cannot read the platform's netlist of the tie cell (see the failure note "Stock flow LVS cannot read the platform's CDL"), so the routed controller has not been compared with its netlist.
 
 ## Use
 
@@ -105,6 +119,11 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 | make blocks | the five block benches at tt, ss_cold and ff_hot | Block benches note |
 | make crossings | the block benches and the comparator offset bench at the crossings of the corners (benches/crossings.toml) | Crossings note |
 | make mismatch | both capacitor arrays at 30 seeds at every corner, and the converter at 10 seeds at tt (benches/mismatch.toml) | Mismatch note |
+| make model | the model bench on nominal devices at tt, ss_cold and ff_hot | Real-number model note |
+| make model-samples | the model bench with the rows' 30 seeds at each corner, as CI draws them | Real-number model note |
+| make logic | the self-checking bench on the ideal model in Icarus (about 4 s) | Results above |
+| make flow | the controller through the OpenROAD flow, once, into build/sim/flow | Controller flow note |
+| make plots | the runs behind the datasheet's curves, then its pictures in doc/ (needs matplotlib: pip install -e '.[plots]') | brasar datasheet |
 | make layout-plot | the picture of the comparator's layout | doc/sar_comparator_layout.png |
 
 ## Sign-off

@@ -1,0 +1,202 @@
+# brasar datasheet
+
+brasar is a 10-bit, 1 MS/s differential successive-approximation ADC, delivered as hard IP on the SKY130 PDK with 1.8 V devices. It is meant for the power-management island of a processor, where it converts on-die supply and droop telemetry and sleeps between readings. The first conversion after power-down matches the hundredth, because no analog node keeps a state across a sleep. The comparator is dynamic, no block carries a bias current, every analog node is driven to a rail in power-down, and the common-mode divider is on only while the input is tracked.
+
+The input is sampled on the bottom plates of a binary array of MIM capacitors, one array a side, through low-threshold transmission gates. The arrays are driven to the reference by inverters on their own reference well, and a StrongARM comparator with an SR latch makes one decision a half clock. The controller is a synthesisable SystemVerilog block with power-down as a state of its own.
+
+## Block diagram
+
+```
+ vinp --+--TG(k)--+                       +--TG(k)--+-- vinn
+        |         |                       |         |
+  driver p(k)  bottom p(k)           bottom n(k)  driver n(k)
+  (vref well)     |                       |       (vref well)
+              Cp(k) = 2^k units      Cn(k) = 2^k units
+                  |                       |
+               top_p ---- short ---- top_n
+                  |   \               /   |
+                  |    top switches       |
+                  |          vcm <- divider of vref, on while tracking
+                  +------+     +----------+
+                         |     |
+                   StrongARM comparator + SR latch --> comp
+                                ^
+ clk -> gated clock buffer -> sar_ctrl -> interface buffers -> TGs, switches, drivers, comparator clock
+ pd, rst_n ---------------^     |
+                                +--> data[9:0], valid
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | analog in | differential input, 0 to 1.5 V each, common mode 0.75 V |
+| vref | supply in | 1.5 V reference for the DAC, also the n-well of the DAC drivers |
+| vdd | supply | 1.71 to 1.89 V |
+| vss | supply | ground |
+| clk | in | conversion clock, 13 MHz, 13 clocks a conversion |
+| rst_n | in | controller reset, active low, asserted asynchronously, released while clk is low, within a quarter period of the falling edge |
+| pd | in | power-down, high to sleep, synchronous to clk |
+| data[9:0] | out | offset binary code, updated at the rising edge that raises valid |
+| valid | out | high for one clock when data is new |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 1.71 | 1.8 | 1.89 | V |
+| vref | | 1.5 | | V |
+| junction temperature | -40 | 27 | 85 | °C |
+| clk frequency | | 13 | | MHz |
+| input common mode | 0.70 | 0.75 | 0.80 | V |
+| differential input, full scale | -1.5 | | +1.5 | V |
+| source resistance of each input | | | 1 | kΩ |
+
+## Transfer function
+
+The code is offset binary. Code c covers differential inputs Vd = vinp - vinn from (c - 512) LSB to (c - 511) LSB, with 1 LSB = 2 × vref / 1024 = 2.93 mV. The ideal code is floor(512 + Vd / LSB), so the midscale transition T(512) lies at 0 V. Inputs beyond full scale give 0 or 1023.
+
+## Electrical characteristics
+
+Conditions are those of the corner named in each row. tt is typical devices at 1.8 V and 27 °C, ss_cold is slow devices at 1.71 V and -40 °C with high resistance and capacitance, and ff_hot is fast devices at 1.89 V and 85 °C with low resistance and capacitance. The view says where a figure comes from. "Schematic, comparator extracted" is the whole converter on transistors with the controller in the loop, the comparator from its extracted layout and the other blocks from their schematics with estimated wire loads. "Extracted" is the comparator alone from its layout. "Model" is the real-number model of the converter, whose parameters come from block simulations at the same corner and sample.
+
+Every converter figure holds the limit at each corner named. The runs are listed at the end of this sheet: [CI] is the sign-off run of continuous integration, and the others are recorded runs outside it.
+
+| parameter | conditions | tt | ss_cold | ff_hot | limit | view | run |
+|---|---|---|---|---|---|---|---|
+| resolution | | 10 | | | | | |
+| conversion rate | clk at 13 MHz, 13 clocks a conversion | 1 | | | 1 MS/s | | |
+| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | ±3 LSB | schematic, comparator extracted | [CI] convert |
+| DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +1 | | | ±3 LSB | schematic, comparator extracted | [mismatch] |
+| first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | schematic, comparator extracted | [CI] convert |
+| wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | schematic, comparator extracted | [CI] convert |
+| staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | schematic, comparator extracted | [CI] function |
+| clocks a conversion | free-running | 13 | | | 13 | schematic, comparator extracted | [CI] function |
+| DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | ±0.5 LSB | model | [CI] model |
+| DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | ±0.5 LSB | model | [CI] model |
+| endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.291 | 0.217 | 0.336 | 1 LSB (goal) | model | [CI] model |
+| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | +0.083 | +0.070 | +0.083 | ±0.5 LSB | model, and schematic with the comparator extracted | [CI] agreement |
+| comparator offset | mean ± 3 sigma of 30 seeds (mV) | -3.78 to +3.21 | | | ±15 mV | extracted | [CI] comparator_offset |
+| comparator noise | input-referred, an estimate from .noise (mV rms) | 0.17 | 0.12 | 0.22 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
+| comparator decision time | 1 mV at 0.70 V common mode (ns) | 6.58 | 15.71 | 4.11 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
+| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 39.3 | 39.8 | 40.1 | 150 µA at tt | schematic, comparator extracted | [CI] at tt, [plots] at ss_cold and ff_hot |
+| of which from vref | (µA) | 30.2 | 31.2 | 30.2 | | schematic, comparator extracted | [plots] |
+| power-down current | vdd and vref at 85 °C, clk running at the pin (µA) | 0.0088 | | | 1 µA | schematic, comparator extracted | [CI] powerdown |
+| over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | schematic, comparator extracted | [CI] overrange |
+| over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | schematic, comparator extracted | [CI] overrange |
+| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -279 | -261 | -285 | -400 mV (the project's row) | schematic, comparator extracted | [CI] entry |
+
+The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
+
+### Controller
+
+| parameter | value | limit | view | run |
+|---|---|---|---|---|
+| failed checks of the self-checking bench | 0 of 130712, 1091 conversions | 0 | RTL with the ideal model | [CI] logic |
+| unknown outputs after reset | 0 | 0 | RTL with the ideal model | [CI] logic |
+| worst setup slack, slow and fast standard-cell corners, 13 MHz, 5 % derate | 1.91 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
+| worst hold slack, the same | 0.17 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
+| routing and DRC violations | 0 | 0 | routed | [CI] flow |
+| standard cells, without fill and taps | 334 (78 flip-flops) | | routed | [CI] flow |
+| cell area | 4004 µm² in a 7292 µm² core | | routed | [CI] flow |
+
+## Conversion frame
+
+A conversion takes 13 clocks. The controller acts on both edges, so each clock below has a first (clock high) and a second (clock low) half. The input is sampled when the top plates open at the falling edge of clock 1, and the code appears 10.5 clocks (808 ns) later.
+
+```
+clock            |  0  |  1  |  2  |  3  |  4  | ... | 11  | 12  |  0  |
+clk              |‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__| ... |‾‾|__|‾‾|__|‾‾|__|
+samplers (trk)   ‾‾‾‾‾‾‾‾‾‾‾‾|_________________ ... _____________|‾‾‾‾‾
+top switches     ‾‾‾‾‾‾‾‾‾|____________________ ... _____________|‾‾‾‾‾
+comparator       _______________|‾‾|__|‾‾|__|‾‾ ... ‾|__|‾‾|___________
+valid            ______________________________ ... _______|‾‾‾‾‾|_____
+DAC drivers      -----off----| 512 | b8  | b7  | ... | b0  |  D  |-off-
+data             ============ previous code === ... =======|  D  ======
+```
+
+| clock | first half | second half |
+|---|---|---|
+| 0 | tracking: samplers, top switches, short and divider on, drivers off | tracking |
+| 1 | tracking | top switches, short and divider open: the sampling instant |
+| 2 | samplers open, drivers set to code 512 | comparator decides bit 9 |
+| 3 to 11 | previous decision stored, next bit tried | comparator decides bits 8 to 0 |
+| 12 | bit 0 stored, data and valid updated, drivers hold the code | same |
+
+Each decision gets half a clock (38 ns) of DAC settling and half a clock for the comparator.
+
+## Power-down and reset
+
+Power-down is a state of the controller. The first rising edge that sees pd high drops the conversion in flight and starts the entry, which ends two edges later (E1, E2 and F2 below). The clock is gated inside the IP only once the entry is complete, and it restarts by itself when pd falls.
+
+```
+clk              |‾‾|__|‾‾|__|‾‾|__|‾‾|__ ... _|‾‾|__|‾‾|__|‾‾|__
+                       E1    E2 F2                   R
+clock inside     |‾‾|__|‾‾|__|‾‾|________ ... _______|‾‾|__|‾‾|__
+pd               _|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾|________________
+samplers         ______|‾‾‾‾‾|___________ ... _______|‾‾‾‾‾‾‾‾‾‾‾
+pull-downs       _______________|‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾|___________
+bottom plates     code |input| vss ------ ... -------|input------
+```
+
+- E1, the first rising edge with pd high: the samplers close, the drivers turn off, the short closes and the top switches and divider open. Both top plates come to their common mode while the bottom plates return to the input, at the samplers' pace, so no plate is kicked below vss.
+- E2, the next rising edge: the samplers open and every bottom plate is driven to vss.
+- F2, the falling edge after E2: the top plates and vcm are pulled to vss, and the clock gate closes for the following rising edge.
+- R, the first rising edge that sees pd low, starts clock 0 of a frame. The pull-downs open and tracking begins on that edge, so valid rises at the start of clock 12, twelve clocks after R, as in every frame, and the first code equals that of a steady conversion of the same input.
+
+While asleep no node floats. Every bottom plate is at vss through its driver, both top plates and vcm are pulled to vss, the divider is off at both ends, the comparator is held in reset, the samplers are off and carry no load, and the clock stops in the first stage of the clock buffer.
+
+### Clock around power-down
+
+The controller sees pd only on clock edges, so clk must keep running after pd rises until the entry is complete: at least until the falling edge F2 that follows the second rising edge with pd high (three clock periods after pd rises are always enough). The first rising edge after pd falls is R, so no extra edges are needed to wake up. The power-down current is specified with clk running at the pin, which is the worse case, since the gate leaves only the first stage of the clock buffer switching. Every bench keeps clk running while asleep, so a clock stopped during the sleep has not been simulated, although nothing inside sees a clock edge then.
+
+If clk stops earlier, the IP stays in whatever state the last edge left, which is not the power-down state:
+
+| clock stops | state left | consequence |
+|---|---|---|
+| before E1 | the conversion in flight, or tracking | in tracking the divider stays on and draws about 150 to 180 µA from vref (vcm_tracking block bench, [blocks], schematic), and in conversion the top plates float |
+| after E1, before E2 | samplers on with the short closed | the inputs stay loaded by both arrays, and the top plates float |
+| after E2, before F2 | bottom plates at vss, pull-downs open | the top plates and vcm float |
+
+In each case the next release still starts with a full tracking phase, but neither the power-down current nor the first conversion after such a sleep has been simulated.
+
+### Reset
+
+rst_n low puts the controller into the state of E1 at once, without a clock edge, so a reset in the middle of a conversion enters power-down the same way. While rst_n is low the samplers track the input and the clock runs. It must be released while clk is low, within a quarter period of the falling edge, which is the timing the controller's flow assumes. If pd is high when rst_n is released, the entry continues at E2, and if pd is low, the next rising edge starts clock 0 of a frame.
+
+## Typical curves
+
+The curves below were drawn by `make plots` (brasar/plots.py) from the runs named under each one.
+
+![DNL and endpoint INL](dnl_inl.png)
+
+DNL and endpoint INL over every code, from the servo at N = 10 on the model at tt with nominal devices ([plots] model run). With no mismatch the spread is the comparator's noise left on each edge by the servo's last steps (0.17 mV rms, about 0.06 LSB a decision). The two end edges carry the same noise and set the line, which gives the INL its slight tilt.
+
+![comparator offset](comparator_offset.png)
+
+Input-referred offset of the extracted comparator at tt for seeds 1 to 30 ([plots] offset run, the same seeds as the comparator_offset row of [CI]).
+
+![current](current.png)
+
+Average current from vdd and vref at 1 MS/s and +30 % of full scale, at each corner ([plots] power run). The controller's own current is not included. Most of it is the reference's, which charges the DAC.
+
+## Layout
+
+The comparator is drawn by a klayout.db script and signed off on its own (DRC in KLayout and Magic, LVS, and extraction). The rest of the IP is not drawn yet, so its figures come from schematics with estimated wire loads.
+
+![comparator layout](sar_comparator_layout.png)
+
+The comparator cell is 17.17 µm by 45.49 µm (781 µm²), with 155.8 fF of extracted wiring. Its input pair is eight 2 µm fingers a device in two rows, common-centroid, with dummies at the row ends.
+
+The controller is synthesised, placed and routed by the stock OpenROAD-flow-scripts flow on the sky130hd cells (flow/config.mk and flow/sar_ctrl.sdc), timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) cell corners. Its routed block is 7976 µm² and is checked by the flow's KLayout DRC. The flow's LVS cannot read the platform's netlist of the tie cell and is not run, so the routed controller has not been compared with its netlist.
+
+## How the figures were made
+
+Every figure names one of these runs. The circuits, benches and seeds are those of this release, and the runs are repeatable, since every seed is fixed.
+
+| run | command | what it holds |
+|---|---|---|
+| [CI] | `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml) | every row of the specification and the project's own rows, with the values in build/signoff/brasar/spec/table.md |
+| [plots] | `make plots`: `signoff sim signoff/brasar.toml` of power at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above and the current at ss_cold and ff_hot, which CI runs at tt only |
+| [mismatch] | `make mismatch` | the converter at 10 seeds at tt, recorded in the Mismatch note |
+| [blocks] | `make blocks` | the block benches, recorded in the Block benches note |
