@@ -52,7 +52,7 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, the comparator extracted from its layout and the other blocks from their schematics with estimated wire loads ("schematic, comparator extracted"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the schematic blocks and the extracted comparator at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, the comparator extracted from its layout and the other blocks from their schematics with estimated wire loads ("schematic, comparator extracted"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the schematic blocks and the extracted comparator at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone of commit 863a0f6. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Every converter figure below is from transistors with the controller in the loop
 | flow_hold_slack (worst of slow and fast) | 0 ns | 0.17 | | | routed controller, OpenRCX | flow |
 | flow_violations (detailed routing and KLayout DRC) | 0 | 0 | | | routed controller | flow |
 
-Four planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS, bit 8 of the DAC array written with 255 units fails dnl_511_typical (dnl_511 +1.017 LSB in a recorded run on a patched copy), and a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench.
+Four planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS, bit 8 of the DAC array written with 255 units fails dnl_511_typical (dnl_511 +0.950 LSB), and a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks).
 
 The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
 
@@ -128,6 +128,6 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Until every part is built signoff/brasar.toml ends on SIGNOFF OPEN, with each open item listed in signoff/pending with its reason. signoff/sar_comparator.toml, the drawn comparator on its own, ends on SIGNOFF PASS.
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. In CI's run both signoff/brasar.toml and signoff/sar_comparator.toml, the drawn comparator on its own, end on SIGNOFF PASS. signoff/pending lists the specification's later work, which is not built and which no row of either configuration judges yet.
 
-A whole .ci/run took 600 s of wall time on a clean clone of this machine with an empty HOME (8 cores, benches on 6). By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 117 s, function 117 s, power 93 s, overrange 74 s, powerdown 45 s, entry 38 s, and the transistor servo 229 s a corner over its six runs. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.
+A whole .ci/run took 1063 s of wall time on a clean clone of commit 863a0f6 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 134 s, function 115 s, overrange 87 s, power 80 s, entry 44 s, powerdown 30 s, and the transistor servo 255 to 267 s a corner over its six runs. A model run took about 20 s of CPU (1006 s for the block runs and 795 s for the servo's Icarus runs over its 93 runs), the flow 149 s of wall time and 200 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 95 s. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.

@@ -196,7 +196,7 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 
 | run | command | what it holds |
 |---|---|---|
-| [CI] | `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml) | every row of the specification and the project's own rows, with the values in build/signoff/brasar/spec/table.md |
+| [CI] | `.ci/run` on a clean clone of commit 863a0f6 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml) | every row of the specification and the project's own rows, with the values in build/signoff/brasar/spec/table.md |
 | [plots] | `make plots`: `signoff sim signoff/brasar.toml` of power at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above and the current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` | the converter at 10 seeds at tt, recorded in the Mismatch note |
 | [blocks] | `make blocks` | the block benches, recorded in the Block benches note |

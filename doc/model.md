@@ -109,11 +109,11 @@ At tt (`signoff sim signoff/brasar.toml agreement --corner tt -j 1`, 229 s of CP
 | midscale_model_lsb | -0.036 |
 | midscale_delta_lsb | +0.083 |
 
-The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the difference is within what the two servos resolve. ss_cold and ff_hot were not run here.
+The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the difference is within what the two servos resolve. CI's run of commit 863a0f6 gave the same +0.083 LSB at tt, +0.070 LSB at ss_cold and +0.083 LSB at ff_hot, with the transistor edge at -0.119 LSB at every corner.
 
 ## Planted fault
 
-tests/faults/dac_bit8_units.patch writes bit 8 of sar_dac_array with 255 units. Both arrays use the cell, so code 511 widens by about one LSB (1.002 LSB by charge balance). The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of the project with the patch applied, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read dnl_511_lsb = +1.017 and missed the row (20.3 s of CPU).
+tests/faults/dac_bit8_units.patch writes bit 8 of sar_dac_array with 255 units. Both arrays use the cell, so code 511 widens by about one LSB (1.002 LSB by charge balance). The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of the project with the patch applied, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read dnl_511_lsb = +1.017 and missed the row (20.3 s of CPU), with the first cut of the offset search. In CI's fault run of commit 863a0f6 the row read +0.950 LSB.
 
 ## Tests
 
