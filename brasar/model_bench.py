@@ -18,8 +18,10 @@ from .servo import CODES, missing_codes
 
 def signoff_environment():
     try:
+        # The seed is empty on nominal devices, whose header draws with seed 1.
+        seed = int(os.environ["SIGNOFF_SEED"] or 1)
         return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(os.environ.get("SIGNOFF_VREF") or model_servo.VREF), int(os.environ.get("SIGNOFF_SEED") or 1))
+                float(os.environ["SIGNOFF_VREF"]), seed)
     except KeyError as missing:
         sys.exit(f"the model bench runs under signoff, which sets {missing}")
 

@@ -56,6 +56,7 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vref = float(os.environ["SIGNOFF_VREF"])
     except KeyError as missing:
         sys.exit(f"transistor_servo runs under signoff, which sets {missing}")
     controller = folder / "sar_ctrl_cosim.vvp"
@@ -95,7 +96,7 @@ def main(argv=None):
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     try:
-        parameters = block_parameters(model_folder, header, netlist, float(os.environ.get("SIGNOFF_VREF") or VREF))
+        parameters = block_parameters(model_folder, header, netlist, vref)
         model_edges, _ = model_servo.run(model_folder / "servo", parameters, [arguments.code],
                                          arguments.model_iterations)
     except (LogError, model_servo.ModelError, ValueError) as error:
