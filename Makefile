@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
+.PHONY: all rtl layout layout-% layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
 
 all: rtl layout
 
@@ -14,10 +14,14 @@ $(BUILD)/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
 
-# COMPARATOR LAYOUT
-# The script takes under a second, so the GDS is always written afresh.
-layout:
-	$(KLAYOUT_PYTHON) layout/sar_comparator.py $(BUILD)/layout/sar_comparator.gds
+# LEAF LAYOUTS
+# Each script takes seconds at most, so every GDS is always written afresh.
+LAYOUT_CELLS := sar_comparator sar_dac_array sar_sampler sar_dac_driver
+
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+layout-%:
+	$(KLAYOUT_PYTHON) layout/$*.py $(BUILD)/layout/$*.gds
 
 # The picture in doc/ is committed; remake it after a layout change.
 layout-plot: layout
