@@ -143,7 +143,7 @@ PORTS = ["inp", "inn", "clk", "rst", "outp", "outn", "vdd", "vss"]
 PROBED = ["intp", "intn", "setb", "resetb", "pullup", "tail"]
 
 # INTEGRATION CAPACITORS
-CAP = 5.0
+CAP = 3.5
 CAP_GAP = 1.0
 PLATE = 0.14
 

@@ -13,9 +13,11 @@ xlatchpp setb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 p
 xlatchpn resetb setb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * INTEGRATION CAPACITORS
-* About 53 fF a side sets the integration time, so the noise stays under 0.3 mV at ff_hot.
-xcintp intp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-xcintn intn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+* About 27 fF a side sets the integration time. The noise is 0.26 mV at ff_hot, under 0.3 mV,
+* and a 1 mV decision at 0.68 V common mode and ss_cold takes 17 ns. Twice the area met the noise
+* with more room but took 22 ns there.
+xcintp intp vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=1
+xcintn intn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=1
 
 * PRECHARGE
 xpreintp intp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
