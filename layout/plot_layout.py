@@ -40,4 +40,4 @@ def plot(gds, png, height=1200):
 
 
 if __name__ == "__main__":
-    plot(sys.argv[1], sys.argv[2])
+    plot(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))
