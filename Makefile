@@ -3,9 +3,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout layout-% layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
+.PHONY: all rtl layout extracted layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
 
-all: rtl layout
+all: rtl layout extracted
 
 # CONTROLLER FOR D_COSIM
 rtl: $(BUILD)/rtl/sar_ctrl_cosim.vvp
@@ -23,15 +23,29 @@ layout: $(LAYOUT_CELLS:%=layout-%)
 layout-%:
 	$(KLAYOUT_PYTHON) layout/$*.py $(BUILD)/layout/$*.gds
 
-# The picture in doc/ is committed; remake it after a layout change.
+# MERGED EXTRACTIONS
+# The converter benches simulate each drawn MOS leaf from Magic's netlist with the parallel
+# fingers of each device merged into one instance, which signoff matches to the schematic.
+MERGED_CELLS := sar_sampler sar_dac_driver
+
+extracted: $(MERGED_CELLS:%=extracted-%)
+
+extracted-%: layout-%
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m brasar.merge_fingers $(BUILD)/extracted/$*.spice $(BUILD)/extracted/$*.merged.spice
+
+# The pictures in doc/ are committed; remake them after a layout change.
+# The array's picture colours each unit by its bit.
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/sar_comparator_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_sampler.gds doc/sar_sampler_layout.png 1000
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_dac_driver.gds doc/sar_dac_driver_layout.png 1000
 
 # TESTS AND SIGN-OFF
 test: rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -43,7 +57,7 @@ signoff: rtl layout
 check: test signoff
 
 # BENCHES WHILE DESIGNING
-convert: rtl layout
+convert: rtl layout extracted
 	signoff sim signoff/brasar.toml convert --corner tt
 
 # The self-checking bench on the ideal model, in Icarus.
@@ -52,7 +66,7 @@ logic:
 
 BLOCK_BENCHES := comparator_speed dac_settling sampler_tracking vcm_tracking clock_gate
 
-blocks: layout
+blocks: layout extracted
 	signoff sim signoff/brasar.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # CONTROLLER THROUGH THE OPENROAD FLOW
@@ -60,7 +74,7 @@ flow:
 	signoff sim signoff/brasar.toml flow --out $(BUILD)/sim/flow
 
 # The model bench once on nominal devices at each corner.
-model: layout
+model: layout extracted
 	signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/model
 
 # RECORDED SWEEPS
@@ -71,7 +85,7 @@ CPU_TIME := /usr/bin/time -f "%C: %U s user, %S s system"
 SWEEP_JOBS ?= 2
 
 # --samples 0 runs comparator_offset once on nominal devices instead of its row's 30 samples.
-crossings: layout
+crossings: layout extracted
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  $(CPU_TIME) signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -80,7 +94,7 @@ crossings: layout
 	$(PYTHON) -m brasar.sweep $(BUILD)/crossings/*/spec || status=1; \
 	exit $$status
 
-mismatch: rtl layout
+mismatch: rtl layout extracted
 	status=0; \
 	$(CPU_TIME) signoff sim benches/mismatch.toml dac_mismatch \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/dac_mismatch || status=1; \
@@ -90,7 +104,7 @@ mismatch: rtl layout
 	exit $$status
 
 # The model rows' own 30 samples at each corner, as signoff run draws them.
-model-samples: layout
+model-samples: layout extracted
 	$(CPU_TIME) signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/model-samples
 
@@ -99,7 +113,7 @@ model-samples: layout
 # The plots need matplotlib (pip install -e '.[plots]').
 DATASHEET_RUNS := $(BUILD)/datasheet
 
-plots: rtl layout
+plots: rtl layout extracted
 	signoff sim signoff/brasar.toml power --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/power
 	signoff sim signoff/brasar.toml comparator_offset --corner tt -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/offset
 	signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model
