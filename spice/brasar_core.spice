@@ -44,15 +44,95 @@ xvcm top_p top_n vcm top_en shrt_en vcm_en vcm_enb pdn vref vdd vss sar_vcm
 xcomparator top_n top_p cmp_clk cmp_rst comp comp_b vdd vss sar_comparator
 
 * WIRE LOADS
-* Estimates until the core is drawn: about 0.2 fF/um of metal2 over the
-* routes that leave each block, plus the controller's own pin loads.
+* Only the wires between leaves, from a floorplan at about 0.2 fF/um. Each array has a
+* drivers row and then a samplers row below its bit exits. The comparator sits between
+* the arrays with the vcm switches beside its inputs, the interface buffers below it,
+* and the controller below everything. top_p and top_n are mirror images and run
+* away from the clocked nets, so their loads are equal.
+cwire_top_p top_p vss 5f   ; 25 um from the array's inner edge to the comparator and switches
+cwire_top_n top_n vss 5f
+cwire_vinp vinp vss 4f   ; 20 um from the pin to the samplers
+cwire_vinn vinn vss 4f
+cwire_trk trk vss 40f   ; 200 um, buffers to both samplers rows
+cwire_trkb trkb vss 40f
 cwire_clk_g clk_g vss 100f   ; 40 flops of the controller at 1.8 fF and 150 um of tree
-cwire_comp comp vss 5f   ; one logic input and 15 um
+cwire_comp comp vss 24f   ; 120 um down to the controller
 cwire_comp_b comp_b vss 2f
-cwire_top_en top_en vss 10f
-cwire_shrt_en shrt_en vss 5f
-cwire_pdn pdn vss 10f
-cwire_cmp_clk cmp_clk vss 5f
-cwire_top_p top_p vss 10f   ; from the array to the comparator
-cwire_top_n top_n vss 10f
+cwire_cmp_clk cmp_clk vss 4f   ; 20 um from the buffers
+cwire_cmp_rst cmp_rst vss 4f
+cwire_top_en top_en vss 6f   ; 30 um to the vcm switches
+cwire_shrt_en shrt_en vss 6f
+cwire_vcm_en vcm_en vss 6f
+cwire_vcm_enb vcm_enb vss 6f
+cwire_pdn pdn vss 6f
+
+* Bit nets from each array's exit through its drivers to its samplers, about 40 um
+cwire_bp0 bp0 vss 8f
+cwire_bp1 bp1 vss 8f
+cwire_bp2 bp2 vss 8f
+cwire_bp3 bp3 vss 8f
+cwire_bp4 bp4 vss 8f
+cwire_bp5 bp5 vss 8f
+cwire_bp6 bp6 vss 8f
+cwire_bp7 bp7 vss 8f
+cwire_bp8 bp8 vss 8f
+cwire_bp9 bp9 vss 8f
+cwire_bpd bpd vss 8f
+cwire_bn0 bn0 vss 8f
+cwire_bn1 bn1 vss 8f
+cwire_bn2 bn2 vss 8f
+cwire_bn3 bn3 vss 8f
+cwire_bn4 bn4 vss 8f
+cwire_bn5 bn5 vss 8f
+cwire_bn6 bn6 vss 8f
+cwire_bn7 bn7 vss 8f
+cwire_bn8 bn8 vss 8f
+cwire_bn9 bn9 vss 8f
+cwire_bnd bnd vss 8f
+
+* Driver gates from the buffers in the middle to the drivers row under each array, about 100 um
+cwire_pg_p0 pg_p0 vss 20f
+cwire_pg_p1 pg_p1 vss 20f
+cwire_pg_p2 pg_p2 vss 20f
+cwire_pg_p3 pg_p3 vss 20f
+cwire_pg_p4 pg_p4 vss 20f
+cwire_pg_p5 pg_p5 vss 20f
+cwire_pg_p6 pg_p6 vss 20f
+cwire_pg_p7 pg_p7 vss 20f
+cwire_pg_p8 pg_p8 vss 20f
+cwire_pg_p9 pg_p9 vss 20f
+cwire_pg_p10 pg_p10 vss 20f
+cwire_ng_p0 ng_p0 vss 20f
+cwire_ng_p1 ng_p1 vss 20f
+cwire_ng_p2 ng_p2 vss 20f
+cwire_ng_p3 ng_p3 vss 20f
+cwire_ng_p4 ng_p4 vss 20f
+cwire_ng_p5 ng_p5 vss 20f
+cwire_ng_p6 ng_p6 vss 20f
+cwire_ng_p7 ng_p7 vss 20f
+cwire_ng_p8 ng_p8 vss 20f
+cwire_ng_p9 ng_p9 vss 20f
+cwire_ng_p10 ng_p10 vss 20f
+cwire_pg_n0 pg_n0 vss 20f
+cwire_pg_n1 pg_n1 vss 20f
+cwire_pg_n2 pg_n2 vss 20f
+cwire_pg_n3 pg_n3 vss 20f
+cwire_pg_n4 pg_n4 vss 20f
+cwire_pg_n5 pg_n5 vss 20f
+cwire_pg_n6 pg_n6 vss 20f
+cwire_pg_n7 pg_n7 vss 20f
+cwire_pg_n8 pg_n8 vss 20f
+cwire_pg_n9 pg_n9 vss 20f
+cwire_pg_n10 pg_n10 vss 20f
+cwire_ng_n0 ng_n0 vss 20f
+cwire_ng_n1 ng_n1 vss 20f
+cwire_ng_n2 ng_n2 vss 20f
+cwire_ng_n3 ng_n3 vss 20f
+cwire_ng_n4 ng_n4 vss 20f
+cwire_ng_n5 ng_n5 vss 20f
+cwire_ng_n6 ng_n6 vss 20f
+cwire_ng_n7 ng_n7 vss 20f
+cwire_ng_n8 ng_n8 vss 20f
+cwire_ng_n9 ng_n9 vss 20f
+cwire_ng_n10 ng_n10 vss 20f
 .ends brasar_core

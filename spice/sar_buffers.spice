@@ -25,8 +25,6 @@ xtrk_1 c_trk trk_int vdd vss sar_buffers_inverter wn=1 wp=2
 xtrk_2 trk_int trkb_int vdd vss sar_buffers_inverter wn=2 wp=4
 xtrk_drive trk_int trk vdd vss sar_buffers_inverter wn=2 wp=4 units=2 ; 0.45 pF of lvt nfet gates
 xtrkb_drive trkb_int trkb vdd vss sar_buffers_inverter wn=4 wp=8 units=2 ; 0.9 pF of lvt pfet gates
-cw_trk trk vss 30f ; route to both samplers, estimate
-cw_trkb trkb vss 30f ; route to both samplers, estimate
 
 * TOP PLATES AND COMMON MODE
 xtop_en_1 c_top top_en_int vdd vss sar_buffers_inverter wn=0.42 wp=0.84
