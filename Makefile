@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout extracted layout-plot test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
+.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
 
 all: rtl layout extracted
 
@@ -94,6 +94,13 @@ crossings: layout extracted
 	$(PYTHON) -m brasar.sweep $(BUILD)/crossings/*/spec || status=1; \
 	exit $$status
 
+# The convert bench at the input common-mode extremes and +-90 %, where the comparator
+# decides at its lowest and highest common mode, and at the crossing where the samplers
+# leak most, for the input current.
+common-mode: rtl layout extracted
+	$(CPU_TIME) signoff sim benches/crossings.toml convert --corner ss_cold,ff_hot,ff_hot_low_supply \
+	  --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j $(SWEEP_JOBS) --out $(BUILD)/crossings/common_mode
+
 mismatch: rtl layout extracted
 	status=0; \
 	$(CPU_TIME) signoff sim benches/mismatch.toml dac_mismatch \
@@ -115,6 +122,7 @@ DATASHEET_RUNS := $(BUILD)/datasheet
 
 plots: rtl layout extracted
 	signoff sim signoff/brasar.toml power --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/power
+	signoff sim signoff/brasar.toml powerdown --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/powerdown
 	signoff sim signoff/brasar.toml comparator_offset --corner tt -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/offset
 	signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model
 	$(PYTHON) -m brasar.plots --edges $(DATASHEET_RUNS)/model/spec/model/tt/edges.csv \
