@@ -66,29 +66,29 @@ cwire_vcm_en vcm_en vss 6f
 cwire_vcm_enb vcm_enb vss 6f
 cwire_pdn pdn vss 6f
 
-* Bit nets from each array's exit through its drivers to its samplers, about 40 um
-cwire_bp0 bp0 vss 8f
-cwire_bp1 bp1 vss 8f
-cwire_bp2 bp2 vss 8f
-cwire_bp3 bp3 vss 8f
-cwire_bp4 bp4 vss 8f
-cwire_bp5 bp5 vss 8f
-cwire_bp6 bp6 vss 8f
-cwire_bp7 bp7 vss 8f
-cwire_bp8 bp8 vss 8f
-cwire_bp9 bp9 vss 8f
-cwire_bpd bpd vss 8f
-cwire_bn0 bn0 vss 8f
-cwire_bn1 bn1 vss 8f
-cwire_bn2 bn2 vss 8f
-cwire_bn3 bn3 vss 8f
-cwire_bn4 bn4 vss 8f
-cwire_bn5 bn5 vss 8f
-cwire_bn6 bn6 vss 8f
-cwire_bn7 bn7 vss 8f
-cwire_bn8 bn8 vss 8f
-cwire_bn9 bn9 vss 8f
-cwire_bnd bnd vss 8f
+* Bit nets from each array's exits, spread over 100 um, to its 28 um drivers row and on to its samplers, about 60 um
+cwire_bp0 bp0 vss 12f
+cwire_bp1 bp1 vss 12f
+cwire_bp2 bp2 vss 12f
+cwire_bp3 bp3 vss 12f
+cwire_bp4 bp4 vss 12f
+cwire_bp5 bp5 vss 12f
+cwire_bp6 bp6 vss 12f
+cwire_bp7 bp7 vss 12f
+cwire_bp8 bp8 vss 12f
+cwire_bp9 bp9 vss 12f
+cwire_bpd bpd vss 12f
+cwire_bn0 bn0 vss 12f
+cwire_bn1 bn1 vss 12f
+cwire_bn2 bn2 vss 12f
+cwire_bn3 bn3 vss 12f
+cwire_bn4 bn4 vss 12f
+cwire_bn5 bn5 vss 12f
+cwire_bn6 bn6 vss 12f
+cwire_bn7 bn7 vss 12f
+cwire_bn8 bn8 vss 12f
+cwire_bn9 bn9 vss 12f
+cwire_bnd bnd vss 12f
 
 * Driver gates from the buffers in the middle to the drivers row under each array, about 100 um
 cwire_pg_p0 pg_p0 vss 20f
