@@ -14,21 +14,4 @@ xc1 top b1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
 xc0 top b0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
 xcd top bd sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
 
-* WIRE LOADS
-* Met4 top-plate grid over a 32 x 32 unit array about 80 um on a side
-ctop top vss 100f
-
-* Met3 plate and strap at 0.4 fF a unit, plus 4 fF of route to the driver
-cw9 b9 vss 209f
-cw8 b8 vss 106f
-cw7 b7 vss 55f
-cw6 b6 vss 30f
-cw5 b5 vss 17f
-cw4 b4 vss 10.4f
-cw3 b3 vss 7.2f
-cw2 b2 vss 5.6f
-cw1 b1 vss 4.8f
-cw0 b0 vss 4.4f
-cwd bd vss 4.4f
-
 .ends sar_dac_array
