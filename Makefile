@@ -40,6 +40,7 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/sar_comparator_layout.png
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_sampler.gds doc/sar_sampler_layout.png 1000
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_dac_driver.gds doc/sar_dac_driver_layout.png 1000
+	$(KLAYOUT_PYTHON) layout/plot_dac_array.py $(BUILD)/layout/sar_dac_array.gds doc/sar_dac_array_layout.png
 
 # TESTS AND SIGN-OFF
 test: rtl
