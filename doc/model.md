@@ -113,7 +113,9 @@ The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the differ
 
 ## Planted fault
 
-tests/faults/dac_bit8_units.patch writes bit 8 of sar_dac_array with 255 units. Both arrays use the cell, so code 511 widens by about one LSB (1.002 LSB by charge balance). The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of the project with the patch applied, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read dnl_511_lsb = +1.017 and missed the row (20.3 s of CPU), with the first cut of the offset search. In CI's fault run of commit 863a0f6 the row read +0.950 LSB.
+The arrays are simulated from their layout, so the model's planted fault is a slip in the drawing. tests/faults/dac_bit8_unit_on_bit9.patch lands the tab of the bit-8 unit at (1, 0) on the bus of bit 9 beside it, and its build remakes the array's GDS, so bit 8 has 255 units and bit 9 has 513 in both arrays. By charge balance code 511 widens by about two LSB. The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of commit 308cb71 with the patch applied and the layout remade, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read cp9_ff = 3071.1 and cp8_ff = 1526.7 (3065.1 and 1532.7 without it) and dnl_511_lsb = +2, and missed the row.
+
+The first form of this fault wrote bit 8 of the array's schematic with 255 units. Once the arrays were drawn it no longer reached any bench, because every bench simulates the extracted arrays.
 
 ## Tests
 
