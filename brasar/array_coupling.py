@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from brasar.netlist import NetlistError, one_subckt
+
 BITS = ["b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]
 TOP = "top"
 UNITS = 1024
@@ -12,10 +14,6 @@ MIM_FF = 5.445   # one 1.5 x 1.5 um unit at tt, as the dac_mismatch bench reads 
 MIM_MODEL = re.compile(r"^sky130_fd_pr__cap_mim_m3_1$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$", re.IGNORECASE)
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class NetlistError(ValueError):
-    pass
 
 
 def value(text, where):
@@ -27,23 +25,8 @@ def value(text, where):
 
 def read(text):
     """Returns ({bit: coupling to top in F}, {bit: MIM units}, (w, l) of the units)."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-
-    heads = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise NetlistError("expected exactly one .subckt ... .ends")
-    ports = lines[heads[0]][1].split()[2:]
+    head, body, _ = one_subckt(text)
+    ports = head.split()[2:]
     missing = [net for net in [TOP] + BITS if net not in ports]
     if missing:
         raise NetlistError(f"the subcircuit has no port {', '.join(missing)}")
@@ -51,7 +34,7 @@ def read(text):
     coupling = {bit: 0.0 for bit in BITS}
     units = {bit: 0 for bit in BITS}
     sizes = set()
-    for number, line in lines[heads[0] + 1:ends[0]]:
+    for number, line in body:
         where = f"line {number}"
         fields = line.split()
         letter = fields[0][0].lower()

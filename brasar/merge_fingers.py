@@ -14,31 +14,13 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from brasar.netlist import NetlistError, one_subckt
+
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 MIM_MODEL = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 TERMINAL_PAIRS = (("ad", "as"), ("pd", "ps"))
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def logical_lines(text):
-    """Lines with '+' continuations joined, comments and blanks dropped, with their line numbers."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
 
 
 def number(text, where):
@@ -87,17 +69,11 @@ def is_mos(fields):
 
 def merge(text):
     """Returns (merged netlist text, fingers read, devices written)."""
-    lines = logical_lines(text)
-    subckts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(subckts) != 1 or len(ends) != 1 or ends[0] < subckts[0]:
-        raise NetlistError("expected exactly one .subckt ... .ends")
-    if ends[0] != len(lines) - 1 and any(not line.lower().startswith(".end") for _, line in lines[ends[0] + 1:]):
-        raise NetlistError("elements after .ends")
+    head, body, tail = one_subckt(text)
 
     devices = OrderedDict()  # key -> [name, d, s, fingers, sums]
     kept, fingers = [], 0
-    for number_, line in lines[subckts[0] + 1:ends[0]]:
+    for number_, line in body:
         where = f"line {number_}"
         fields = line.split()
         if is_mos(fields):
@@ -121,8 +97,7 @@ def merge(text):
             check_other(fields, where)
             kept.append(line)
 
-    out = [f"* {lines[subckts[0]][1].split()[1]}, extracted by Magic, parallel fingers merged by brasar.merge_fingers",
-           lines[subckts[0]][1]]
+    out = [f"* {head.split()[1]}, extracted by Magic, parallel fingers merged by brasar.merge_fingers", head]
     for item in kept:
         if isinstance(item, str):
             out.append(item)
@@ -133,7 +108,7 @@ def merge(text):
         values = " ".join(f"{key}={format(total / count, '.6g')}" for key, total in sums.items())
         multiple = f" m={count} mult={count}" if count > 1 else ""
         out.append(f"{name} {drain} {gate} {source} {body} {model} {values}{multiple}")
-    out.append(lines[ends[0]][1])
+    out.append(tail)
     return "\n".join(out) + "\n", fingers, len(devices)
 
 

@@ -2,9 +2,9 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).parent))
+from plot_layout import open_view, show  # noqa: E402
 from sar_dac_array import HALF, PITCH_X, PITCH_Y, SIDE, placement  # noqa: E402
 
 BITS = {"b9": 0x1f77b4, "b8": 0xff7f0e, "b7": 0x2ca02c, "b6": 0xd62728, "b5": 0x9467bd, "b4": 0x8c564b,
@@ -13,26 +13,12 @@ CONTEXT = [("met3", 70, 20, 0xd8d8d8), ("met1", 68, 20, 0x303030)]
 
 
 def plot(gds, png, height=900):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.load_layout(gds, False)
+    view = open_view(gds)
     layout = view.cellview(0).layout()
     top = layout.top_cell()
-    view.clear_layers()
-
-    def show(source, name, colour, pattern):
-        props = lay.LayerPropertiesNode()
-        props.source = source
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), props)
 
     for name, layer, datatype, colour in CONTEXT:
-        show(f"{layer}/{datatype}", name, colour, 0 if name == "met3" else 1)
+        show(view, f"{layer}/{datatype}", name, colour, 0 if name == "met3" else 1)
 
     # UNITS BY BIT AND THE LEGEND
     units = placement()
@@ -46,7 +32,7 @@ def plot(gds, png, height=900):
         y = (SIDE - 1 - 2 * index) * PITCH_Y
         shapes.insert(db.DBox(legend_x, y - HALF, legend_x + 2 * HALF, y + HALF))
         shapes.insert(db.DText(bit, legend_x + 2 * HALF + 1.0, y))
-        show(f"{200 + index}/0", bit, colour, 0)
+        show(view, f"{200 + index}/0", bit, colour, 0)
 
     view.max_hier()
     box = top.dbbox().enlarged(1.0, 1.0)

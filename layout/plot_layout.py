@@ -17,22 +17,31 @@ STYLE = [
 ]
 
 
-def plot(gds, png, height=1200):
+def open_view(gds):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(gds, False)
     view.clear_layers()
+    return view
+
+
+def show(view, source, name, colour, pattern, transparent=False):
+    props = lay.LayerPropertiesNode()
+    props.source = source
+    props.name = name
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = pattern
+    props.transparent = transparent
+    view.insert_layer(view.end_layers(), props)
+
+
+def plot(gds, png, height=1200):
+    view = open_view(gds)
     for name, layer, datatype, colour, pattern in STYLE:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}"
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = pattern
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
+        show(view, f"{layer}/{datatype}", name, colour, pattern, transparent=True)
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
     view.zoom_box(box)

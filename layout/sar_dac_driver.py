@@ -92,35 +92,24 @@ def driver():
         b_x = via_stack_x(centre, 0.55, drains)
         pg_x = centre - 0.55
 
-        # NFET WIRING
-        for kind, net, x, y in n_terminals:
-            if kind == "gate":
-                drawing.box("met1", x - STUB_WIDTH / 2, ng_y - 0.16, x + STUB_WIDTH / 2, y)
-                drawing.square("via1", x, ng_y, 0.15)
-                segment(drawing, ng_y, [x, b_x])
-            elif net == "vss":
-                drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, vss_y + 0.16)
-                drawing.square("mcon", x, vss_y, 0.17)
-                drawing.square("via1", x, vss_y, 0.15)
-            else:
-                drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, nb_y + 0.16)
-                drawing.square("via1", x, nb_y, 0.15)
-        segment(drawing, nb_y, [x for kind, net, x, _ in n_terminals if net == bit] + [b_x])
-
-        # PFET WIRING
-        for kind, net, x, y in p_terminals:
-            if kind == "gate":
-                drawing.box("met1", x - STUB_WIDTH / 2, pg_y - 0.16, x + STUB_WIDTH / 2, y)
-                drawing.square("via1", x, pg_y, 0.15)
-                segment(drawing, pg_y, [x, pg_x])
-            elif net == "vref":
-                drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, vref_y + 0.16)
-                drawing.square("mcon", x, vref_y, 0.17)
-                drawing.square("via1", x, vref_y, 0.15)
-            else:
-                drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, pb_y + 0.16)
-                drawing.square("via1", x, pb_y, 0.15)
-        segment(drawing, pb_y, [x for kind, net, x, _ in p_terminals if net == bit] + [b_x])
+        # DEVICE WIRING
+        # Gates to their input track, the rail's side to the rail, and the bit's side to the
+        # bit track, for the nfet and then the pfet.
+        for terminals, gate_y, gate_end, rail, rail_y, bit_y in (
+                (n_terminals, ng_y, b_x, "vss", vss_y, nb_y), (p_terminals, pg_y, pg_x, "vref", vref_y, pb_y)):
+            for kind, net, x, y in terminals:
+                if kind == "gate":
+                    drawing.box("met1", x - STUB_WIDTH / 2, gate_y - 0.16, x + STUB_WIDTH / 2, y)
+                    drawing.square("via1", x, gate_y, 0.15)
+                    segment(drawing, gate_y, [x, gate_end])
+                elif net == rail:
+                    drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, rail_y + 0.16)
+                    drawing.square("mcon", x, rail_y, 0.17)
+                    drawing.square("via1", x, rail_y, 0.15)
+                else:
+                    drawing.box("met1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, bit_y + 0.16)
+                    drawing.square("via1", x, bit_y, 0.15)
+            segment(drawing, bit_y, [x for kind, net, x, _ in terminals if net == bit] + [b_x])
 
         # SPINES
         # The ng spine ends below the nfet row and the b spine starts above it, so they share a place.
