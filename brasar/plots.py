@@ -136,7 +136,7 @@ def main(argv=None):
     if arguments.offset:
         plot_offset(arguments.offset, out / "comparator_offset.png", "extracted comparator at tt, 30 seeds")
     if arguments.power:
-        plot_current(arguments.power, out / "current.png", "schematic, comparator extracted, power bench")
+        plot_current(arguments.power, out / "current.png", "vcm and buffers schematic, other leaves extracted, power bench")
 
 
 if __name__ == "__main__":

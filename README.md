@@ -28,13 +28,13 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 | block | file | contents |
 |---|---|---|
-| DAC array | spice/sar_dac_array.spice | one side: 1024 units of cap_mim_m3_1 (1.5 x 1.5 um), bits 9 to 0 and a dummy |
-| DAC driver | spice/sar_dac_driver.spice | split-gate inverter a bit, pfet on the vref well, nfet to vss |
-| sampler | spice/sar_sampler.spice | low-threshold transmission gate a bit, scaled with the bit |
+| DAC array | spice/sar_dac_array.spice, layout/sar_dac_array.py | one side: 1024 units of cap_mim_m3_1 (1.5 x 1.5 um), bits 9 to 0 and a dummy, common-centroid inside a ring of dummies |
+| DAC driver | spice/sar_dac_driver.spice, layout/sar_dac_driver.py | split-gate inverter a bit, pfet on the vref well, nfet to vss |
+| sampler | spice/sar_sampler.spice, layout/sar_sampler.py | low-threshold transmission gate a bit, scaled with the bit |
 | common mode | spice/sar_vcm.spice | top-plate switches, short, switched res_high_po divider, power-down pull-downs |
-| comparator | spice/sar_comparator.spice, layout/sar_comparator.py | StrongARM latch with an SR latch that has a reset input, drawn by a klayout.db script |
+| comparator | spice/sar_comparator.spice, layout/sar_comparator.py | StrongARM latch with an SR latch that has a reset input |
 | buffers | spice/sar_buffers.spice | gated clock buffer and the inverters between the controller and the switches |
-| core | spice/brasar_core.spice | both sides and the blocks above, with wire-load estimates for the blocks not yet drawn |
+| core | spice/brasar_core.spice | both sides and the blocks above, with estimated loads for the wires between leaves from a floorplan |
 | controller | rtl/sar_ctrl.sv | 13-clock frame, power-down as a state entered through one clock of tracking, glitch-free dual-edge switch controls |
 
 ## Ports
@@ -52,30 +52,30 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, the comparator extracted from its layout and the other blocks from their schematics with estimated wire loads ("schematic, comparator extracted"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the schematic blocks and the extracted comparator at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone of commit 863a0f6. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers extracted from their layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves ("extracted leaves, vcm and buffers schematic"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves and the vcm schematic at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone of commit 863a0f6. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | schematic, comparator extracted | convert |
-| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | schematic, comparator extracted | convert |
-| wake_edges | 1 edge | 1 | 1 | 1 | schematic, comparator extracted | convert |
-| function_error | 3 LSB | 1 | | | schematic, comparator extracted | function |
-| function_clocks | 13 | 13 | | | schematic, comparator extracted | function |
-| active_current | 150 uA | 39.3 | | | schematic, comparator extracted | power |
-| powerdown_current (85 C) | 1 uA | 0.0088 | | | schematic, comparator extracted | powerdown |
+| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | extracted leaves, vcm and buffers schematic | convert |
+| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, vcm and buffers schematic | convert |
+| wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | convert |
+| function_error | 3 LSB | 1 | | | extracted leaves, vcm and buffers schematic | function |
+| function_clocks | 13 | 13 | | | extracted leaves, vcm and buffers schematic | function |
+| active_current | 150 uA | 39.3 | | | extracted leaves, vcm and buffers schematic | power |
+| powerdown_current (85 C) | 1 uA | 0.0088 | | | extracted leaves, vcm and buffers schematic | powerdown |
 | comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -3.78 to +3.21 | | | extracted | comparator_offset |
 | comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.17 | 0.12 | 0.22 | extracted | comparator_noise |
 | comparator_speed (1 mV at 0.70 V common mode, the project's own row) | 20 ns | 6.58 | 15.71 | 4.11 | extracted | comparator_speed |
-| entry_plate_min (the project's own row) | -400 mV | -279 | -261 | -285 | schematic, comparator extracted | entry |
-| entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | schematic, comparator extracted | entry |
-| overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | schematic, comparator extracted | overrange |
-| overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | schematic, comparator extracted | overrange |
+| entry_plate_min (the project's own row) | -400 mV | -279 | -261 | -285 | extracted leaves, vcm and buffers schematic | entry |
+| entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | extracted leaves, vcm and buffers schematic | entry |
+| overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
+| overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
 | dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | model | model |
 | dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | model | model |
 | inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.291 | 0.217 | 0.336 | model | model |
 | dnl_511_typical (nominal devices, the project's own row) | ±0.5 LSB | -0.024 | | | model | model |
-| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | +0.083 | +0.070 | +0.083 | model, and schematic with the comparator extracted | agreement |
-| midscale edge by the transistor servo at N = 6 | | -0.119 LSB | -0.119 LSB | -0.119 LSB | schematic, comparator extracted | agreement |
+| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | +0.083 | +0.070 | +0.083 | model, and extracted leaves with vcm and buffers schematic | agreement |
+| midscale edge by the transistor servo at N = 6 | | -0.119 LSB | -0.119 LSB | -0.119 LSB | extracted leaves, vcm and buffers schematic | agreement |
 | logic_bench (failed checks of 130712, 1091 conversions) | 0 | 0 | | | RTL with the ideal model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL with the ideal model | logic |
 | flow_setup_slack (worst of slow and fast) | 0 ns | 1.91 | | | routed controller, OpenRCX | flow |
@@ -86,11 +86,28 @@ Four planted faults are caught in the same run. A vcm pull-down whose drain is w
 
 The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
 
-## Comparator layout
+## Layout
+
+Four leaves are drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The vcm block and the buffers are still schematics with estimated wire loads.
+
+| cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
+|---|---|---|---|---|---|
+| sar_comparator | 17.17 x 43.99 | 755 | 153.8 | input pair common-centroid in two rows with end dummies, cell mirrored about its centre | comparator_speed, 1 mV at 0.68 V common mode, at most 20 ns |
+| sar_dac_array | 109.8 x 123.3 | 13537 | 3482.9 | bits 9 to 1 in pairs point-symmetric about the centre, bit 0 and the dummy at the centre, inside a ring of dummies, buses shielded | dac_midscale_dnl, capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, within ±0.25 LSB |
+| sar_sampler | 43.55 x 7.25 | 316 | 93.1 | the unit gate of bit 5 repeated for the upper bits, every finger wired alike | sampler_tracking, tracking time constant at most 10 ns |
+| sar_dac_driver | 27.60 x 7.02 | 194 | 43.7 | every pull-up and pull-down wider than the minimum built of equal 0.75 um fingers, so each bit has the same time constant | dac_settling, MSB plate time constant at most 4 ns |
+
+![sar_dac_array layout](doc/sar_dac_array_layout.png)
+
+The array's units are coloured by bit. Coupling from top to a bit's bus adds to that bit's weight, so the buses run in met1 under a met2 grid on vss that covers every gap between plates. Top couples 0.534 to 0.542 fF a unit to every bit, which leaves +0.006 LSB at midscale (the DAC array layout note, from the extracted netlist of the array's own sign-off run).
 
 ![sar_comparator layout](doc/sar_comparator_layout.png)
 
-The comparator is 17.17 um by 45.49 um (781 um², signoff's sar_comparator.area_um2), with 155.8 fF of extracted wiring. Its input pair is eight 2 um fingers a device in two rows, common-centroid with dummies at the row ends, and the cell is its own mirror image once the p and n nets are exchanged, except for the one-sided reset devices of the SR latch. `make layout` writes build/layout/sar_comparator.gds, and `make layout-plot` redraws the picture from it.
+![sar_sampler layout](doc/sar_sampler_layout.png)
+
+![sar_dac_driver layout](doc/sar_dac_driver_layout.png)
+
+The converter benches simulate the comparator and both arrays from Magic's netlists, each array with one instance a unit and so one mismatch draw a unit. The samplers and the drivers are simulated from Magic's netlists with the parallel fingers of each device merged back into one instance with m and mult equal to their count (brasar/merge_fingers.py, `make extracted`), with every extracted capacitance kept. signoff matches the merged netlists to the schematics. Merging keeps the converter at 339 MOS instances, the count of the schematics. The core's loads for the wires between leaves are estimates from a floorplan at about 0.2 fF/um, written beside each load in spice/brasar_core.spice, with equal loads on top_p and top_n.
 
 ## Controller layout
 
@@ -110,7 +127,7 @@ converts the four DC inputs (-90, -30, +30 and +90 % of full scale) at the typic
 make check
 ```
 
-It builds the controller and the comparator's layout, runs the Python and Icarus tests with pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+It builds the controller, the layout of every drawn leaf and the merged netlists of the sampler and the drivers, runs the Python and Icarus tests with pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 Longer runs, none of them in CI, are make targets whose results are recorded in doc/:
 
@@ -118,16 +135,17 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 |---|---|---|
 | make blocks | the five block benches at tt, ss_cold and ff_hot | Block benches note |
 | make crossings | the block benches and the comparator offset bench at the crossings of the corners (benches/crossings.toml) | Crossings note |
+| make common-mode | the convert bench at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and the leakiest crossing | Crossings note |
 | make mismatch | both capacitor arrays at 30 seeds at every corner, and the converter at 10 seeds at tt (benches/mismatch.toml) | Mismatch note |
 | make model | the model bench on nominal devices at tt, ss_cold and ff_hot | Real-number model note |
 | make model-samples | the model bench with the rows' 30 seeds at each corner, as CI draws them | Real-number model note |
 | make logic | the self-checking bench on the ideal model in Icarus (about 4 s) | Results above |
 | make flow | the controller through the OpenROAD flow, once, into build/sim/flow | Controller flow note |
 | make plots | the runs behind the datasheet's curves, then its pictures in doc/ (needs matplotlib: pip install -e '.[plots]') | brasar datasheet |
-| make layout-plot | the picture of the comparator's layout | doc/sar_comparator_layout.png |
+| make layout-plot | the pictures of the drawn leaves | doc/*_layout.png |
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. In CI's run both signoff/brasar.toml and signoff/sar_comparator.toml, the drawn comparator on its own, end on SIGNOFF PASS. signoff/pending lists the specification's later work, which is not built and which no row of either configuration judges yet.
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each drawn leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml and sar_dac_driver.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet.
 
 A whole .ci/run took 1063 s of wall time on a clean clone of commit 863a0f6 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 134 s, function 115 s, overrange 87 s, power 80 s, entry 44 s, powerdown 30 s, and the transistor servo 255 to 267 s a corner over its six runs. A model run took about 20 s of CPU (1006 s for the block runs and 795 s for the servo's Icarus runs over its 93 runs), the flow 149 s of wall time and 200 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 95 s. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.

@@ -58,7 +58,7 @@ The code is offset binary. Code c covers differential inputs Vd = vinp - vinn fr
 
 ## Electrical characteristics
 
-Conditions are those of the corner named in each row. tt is typical devices at 1.8 V and 27 °C, ss_cold is slow devices at 1.71 V and -40 °C with high resistance and capacitance, and ff_hot is fast devices at 1.89 V and 85 °C with low resistance and capacitance. The view says where a figure comes from. "Schematic, comparator extracted" is the whole converter on transistors with the controller in the loop, the comparator from its extracted layout and the other blocks from their schematics with estimated wire loads. "Extracted" is the comparator alone from its layout. "Model" is the real-number model of the converter, whose parameters come from block simulations at the same corner and sample.
+Conditions are those of the corner named in each row. tt is typical devices at 1.8 V and 27 °C, ss_cold is slow devices at 1.71 V and -40 °C with high resistance and capacitance, and ff_hot is fast devices at 1.89 V and 85 °C with low resistance and capacitance. The view says where a figure comes from. "Extracted leaves, vcm and buffers schematic" is the whole converter on transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers from their extracted layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves. "Extracted" is the comparator alone from its layout. "Model" is the real-number model of the converter, whose parameters come from block simulations at the same corner and sample.
 
 Every converter figure holds the limit at each corner named. The runs are listed at the end of this sheet: [CI] is the sign-off run of continuous integration, and the others are recorded runs outside it.
 
@@ -66,25 +66,25 @@ Every converter figure holds the limit at each corner named. The runs are listed
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | | | |
 | conversion rate | clk at 13 MHz, 13 clocks a conversion | 1 | | | 1 MS/s | | |
-| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | ±3 LSB | schematic, comparator extracted | [CI] convert |
-| DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +1 | | | ±3 LSB | schematic, comparator extracted | [mismatch] |
-| first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | schematic, comparator extracted | [CI] convert |
-| wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | schematic, comparator extracted | [CI] convert |
-| staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | schematic, comparator extracted | [CI] function |
-| clocks a conversion | free-running | 13 | | | 13 | schematic, comparator extracted | [CI] function |
+| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
+| DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +1 | | | ±3 LSB | extracted leaves, vcm and buffers schematic | [mismatch] |
+| first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
+| wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | [CI] convert |
+| staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | extracted leaves, vcm and buffers schematic | [CI] function |
+| clocks a conversion | free-running | 13 | | | 13 | extracted leaves, vcm and buffers schematic | [CI] function |
 | DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | ±0.5 LSB | model | [CI] model |
 | DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | ±0.5 LSB | model | [CI] model |
 | endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.291 | 0.217 | 0.336 | 1 LSB (goal) | model | [CI] model |
-| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | +0.083 | +0.070 | +0.083 | ±0.5 LSB | model, and schematic with the comparator extracted | [CI] agreement |
+| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | +0.083 | +0.070 | +0.083 | ±0.5 LSB | model, and extracted leaves with vcm and buffers schematic | [CI] agreement |
 | comparator offset | mean ± 3 sigma of 30 seeds (mV) | -3.78 to +3.21 | | | ±15 mV | extracted | [CI] comparator_offset |
 | comparator noise | input-referred, an estimate from .noise (mV rms) | 0.17 | 0.12 | 0.22 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
 | comparator decision time | 1 mV at 0.70 V common mode (ns) | 6.58 | 15.71 | 4.11 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
-| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 39.3 | 39.8 | 40.1 | 150 µA at tt | schematic, comparator extracted | [CI] at tt, [plots] at ss_cold and ff_hot |
-| of which from vref | (µA) | 30.2 | 31.2 | 30.2 | | schematic, comparator extracted | [plots] |
-| power-down current | vdd and vref at 85 °C, clk running at the pin (µA) | 0.0088 | | | 1 µA | schematic, comparator extracted | [CI] powerdown |
-| over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | schematic, comparator extracted | [CI] overrange |
-| over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | schematic, comparator extracted | [CI] overrange |
-| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -279 | -261 | -285 | -400 mV (the project's row) | schematic, comparator extracted | [CI] entry |
+| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 39.3 | 39.8 | 40.1 | 150 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
+| of which from vref | (µA) | 30.2 | 31.2 | 30.2 | | extracted leaves, vcm and buffers schematic | [plots] |
+| power-down current | vdd and vref at 85 °C, clk running at the pin (µA) | 0.0088 | | | 1 µA | extracted leaves, vcm and buffers schematic | [CI] powerdown |
+| over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, vcm and buffers schematic | [CI] overrange |
+| over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] overrange |
+| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -279 | -261 | -285 | -400 mV (the project's row) | extracted leaves, vcm and buffers schematic | [CI] entry |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
 
@@ -144,7 +144,7 @@ bottom plates     code |input| vss ------ ... -------|input------
 - F2, the falling edge after E2: the top plates and vcm are pulled to vss, and the clock gate closes for the following rising edge.
 - R, the first rising edge that sees pd low, starts clock 0 of a frame. The pull-downs open and tracking begins on that edge, so valid rises at the start of clock 12, twelve clocks after R, as in every frame, and the first code equals that of a steady conversion of the same input.
 
-While asleep no node floats. Every bottom plate is at vss through its driver, both top plates and vcm are pulled to vss, the divider is off at both ends, the comparator is held in reset, the samplers are off and carry no load, and the clock stops in the first stage of the clock buffer.
+While asleep no node floats. Every bottom plate is at vss through its driver, both top plates and vcm are pulled to vss, the divider is off at both ends, the comparator is held in reset, the samplers are off and only their leakage loads the inputs (see the input current under Electrical characteristics), and the clock stops in the first stage of the clock buffer.
 
 ### Clock around power-down
 
@@ -182,11 +182,26 @@ Average current from vdd and vref at 1 MS/s and +30 % of full scale, at each cor
 
 ## Layout
 
-The comparator is drawn by a klayout.db script and signed off on its own (DRC in KLayout and Magic, LVS, and extraction). The rest of the IP is not drawn yet, so its figures come from schematics with estimated wire loads.
+Four leaves are drawn by klayout.db scripts, and each is signed off on its own (DRC in KLayout and Magic, LVS, extraction and one row on that block at tt, ss_cold and ff_hot). The converter's figures are simulated with these four from their extracted layouts. The vcm block and the interface buffers are still schematics with estimated wire loads, and the wires between the leaves are estimates from a floorplan.
+
+| cell | size (µm) | area (µm²) | extracted wiring (fF) | its own row, worst corner |
+|---|---|---|---|---|
+| comparator | 17.17 x 43.99 | 755 | 153.8 | 1 mV decision at 0.68 V common mode, 16.9 ns at ss_cold against 20 ns |
+| DAC array, one side | 109.8 x 123.3 | 13537 | 3482.9 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.167 to +0.142 LSB at ff_hot against ±0.25 LSB |
+| samplers, one side | 43.55 x 7.25 | 316 | 93.1 | tracking time constant, 8.31 ns at ss_cold against 10 ns |
+| DAC drivers, one side | 27.60 x 7.02 | 194 | 43.7 | MSB plate time constant, 2.98 ns at ss_cold against 4 ns |
+
+![DAC array layout](sar_dac_array_layout.png)
+
+The array holds 32 x 32 units of 1.5 x 1.5 µm inside a ring of dummy units. Each bit from 9 down to 1 is made of pairs of units placed point-symmetrically about the centre, and bit 0 and the dummy unit sit at the centre. The bit buses run in met1 under a met2 grid on vss, so the top plate couples to every bit in proportion to its units (0.534 to 0.542 fF a unit), which leaves +0.006 LSB of systematic error at midscale.
 
 ![comparator layout](sar_comparator_layout.png)
 
-The comparator cell is 17.17 µm by 45.49 µm (781 µm²), with 155.8 fF of extracted wiring. Its input pair is eight 2 µm fingers a device in two rows, common-centroid, with dummies at the row ends.
+The comparator's input pair is eight 2 µm fingers a device in two rows, common-centroid, with dummies at the row ends.
+
+![samplers layout](sar_sampler_layout.png)
+
+![DAC drivers layout](sar_dac_driver_layout.png)
 
 The controller is synthesised, placed and routed by the stock OpenROAD-flow-scripts flow on the sky130hd cells (flow/config.mk and flow/sar_ctrl.sdc), timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) cell corners. Its routed block is 7976 µm² and is checked by the flow's KLayout DRC. The flow's LVS cannot read the platform's netlist of the tie cell and is not run, so the routed controller has not been compared with its netlist.
 
