@@ -23,16 +23,20 @@ layout: $(LAYOUT_CELLS:%=layout-%)
 layout-%:
 	$(KLAYOUT_PYTHON) layout/$*.py $(BUILD)/layout/$*.gds
 
-# MERGED EXTRACTIONS
+# EXTRACTED NETLISTS
 # The converter benches simulate each drawn MOS leaf from Magic's netlist with the parallel
 # fingers of each device merged into one instance, which signoff matches to the schematic.
+# The sampler's and the drivers' own benches load them with the extracted array.
 MERGED_CELLS := sar_sampler sar_dac_driver
 
-extracted: $(MERGED_CELLS:%=extracted-%)
+extracted: $(MERGED_CELLS:%=extracted-%) $(BUILD)/extracted/sar_dac_array.spice
 
 extracted-%: layout-%
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m brasar.merge_fingers $(BUILD)/extracted/$*.spice $(BUILD)/extracted/$*.merged.spice
+
+$(BUILD)/extracted/sar_dac_array.spice: layout-sar_dac_array
+	signoff extract signoff/sar_dac_array.toml sar_dac_array
 
 # The pictures in doc/ are committed; remake them after a layout change.
 # The array's picture colours each unit by its bit.
