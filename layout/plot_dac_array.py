@@ -9,7 +9,7 @@ from sar_dac_array import HALF, PITCH_X, PITCH_Y, SIDE, placement  # noqa: E402
 
 BITS = {"b9": 0x1f77b4, "b8": 0xff7f0e, "b7": 0x2ca02c, "b6": 0xd62728, "b5": 0x9467bd, "b4": 0x8c564b,
         "b3": 0xe377c2, "b2": 0xbcbd22, "b1": 0x17becf, "b0": 0x000000, "bd": 0x7f7f7f}
-CONTEXT = [("met3", 70, 20, 0xd8d8d8), ("met1", 68, 20, 0x303030)]
+CONTEXT = [("met3", 70, 20, 0xd8d8d8, 0), ("met2", 69, 20, 0xe0a060, 1), ("met1", 68, 20, 0x303030, 1)]
 
 
 def plot(gds, png, height=900):
@@ -17,8 +17,8 @@ def plot(gds, png, height=900):
     layout = view.cellview(0).layout()
     top = layout.top_cell()
 
-    for name, layer, datatype, colour in CONTEXT:
-        show(view, f"{layer}/{datatype}", name, colour, 0 if name == "met3" else 1)
+    for name, layer, datatype, colour, pattern in CONTEXT:
+        show(view, f"{layer}/{datatype}", name, colour, pattern)
 
     # UNITS BY BIT AND THE LEGEND
     units = placement()

@@ -203,6 +203,9 @@ def test_spice_numbers_and_the_core_wire():
     assert spice_number("1e-15") == pytest.approx(1e-15)
     with pytest.raises(ValueError):
         spice_number("ten")
-    assert core_capacitor("cwire_top_p") == pytest.approx(10)
+    wires = CASES / "core_wires.spice"
+    assert core_capacitor("cwire_top_p", wires) == pytest.approx(10)
+    assert core_capacitor("cwire_top_n", wires) == pytest.approx(7.5)
     with pytest.raises(LogError):
-        core_capacitor("cwire_absent")
+        core_capacitor("cwire_absent", wires)
+    assert core_capacitor("cwire_top_p") == core_capacitor("cwire_top_n")

@@ -113,7 +113,7 @@ The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the differ
 
 ## Planted fault
 
-The arrays are simulated from their layout, so the model's planted fault is a slip in the drawing. tests/faults/dac_bit8_unit_on_bit9.patch lands the tab of the bit-8 unit at (1, 0) on the bus of bit 9 beside it, and its build remakes the array's GDS, so bit 8 has 255 units and bit 9 has 513 in both arrays. By charge balance code 511 widens by about two LSB. The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. On a copy of commit 308cb71 with the patch applied and the layout remade, `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` read cp9_ff = 3071.1 and cp8_ff = 1526.7 (3065.1 and 1532.7 without it) and dnl_511_lsb = +2, and missed the row.
+The arrays are simulated from their layout, so the model's planted fault is a slip in the drawing. tests/faults/dac_bit8_unit_on_bit9.patch draws the bit-8 unit at the north end of column 2 as a sheet of its own whose line runs down to the bar of bit 9, and its build remakes the array's GDS, so bit 8 has 255 units and bit 9 has 513 in both arrays. By charge balance code 511 widens by about two LSB. The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. A first form of the patch on the checkerboard array of commit 308cb71, which wired one bit-8 unit to the bus of bit 9, read cp9_ff = 3071.1 and cp8_ff = 1526.7 (3065.1 and 1532.7 without it) and dnl_511_lsb = +2 in `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` on a copy with the patch applied and the layout remade, and missed the row.
 
 The first form of this fault wrote bit 8 of the array's schematic with 255 units. Once the arrays were drawn it no longer reached any bench, because every bench simulates the extracted arrays.
 
