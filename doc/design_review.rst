@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, and cases 32 and 33 were met while the array was drawn. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, and cases 32 to 36 were met while the array was drawn and the leaves were loaded by it. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,12 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
    * - 27
      - The array's own row at the 0.20 LSB of the midscale DNL budget, met at 0.198 LSB on the schematic: a 3 sigma estimated from 30 seeds spreads by about 13 %, so it would fail about half the time with no systematic error at all.
      - minor
-     - The array's own row holds mean plus and minus 3 sigma within 0.25 LSB, and the drawing keeps its systematic midscale error from coupling under 0.05 LSB by the point-symmetric placement and the shielded buses.
-     - signoff/sar_dac_array.toml, row dac_midscale_dnl at 30 seeds and three corners (-0.167 to +0.142 LSB at ff_hot); coupling figure +0.006 LSB (DAC array layout note)
+     - The array's own row holds mean plus and minus 3 sigma within 0.25 LSB, and the drawing keeps its systematic midscale error from coupling under 0.05 LSB by the point-symmetric placement and coupling that scales with every bit's units.
+     - signoff/sar_dac_array.toml, row dac_midscale_dnl at 30 seeds and three corners (-0.195 to +0.234 LSB at ff_hot); coupling figure -0.013 LSB (DAC array layout note)
    * - 28
      - capm keeps 1.34 um from unrelated met3, so units of different bits need a pitch of about 3 um and the array is over 100 um a side, not the 80 um behind the estimated top-plate and bus loads.
      - minor
-     - The drawn array (109.8 x 123.3 um) is simulated from its extraction in every converter bench and in the model's block runs, and its estimated loads are gone from the schematic. The core's estimates for the wires between leaves come from a floorplan of the drawn cells.
+     - The drawn array (102.3 x 120.75 um) is simulated from its extraction in every converter bench and in the model's block runs, and its estimated loads are gone from the schematic. The core's estimates for the wires between leaves come from a floorplan of the drawn cells.
      - every converter bench; dac_settling and sampler_tracking in their leaves' own configurations
    * - 29
      - The wires between leaves stay estimates, so calling the converter extracted would overstate the view, and 1 fF of one-sided coupling from cmp_clk onto a top plate is 0.11 LSB.
@@ -177,3 +177,18 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - serious
      - Met1 buses under a met2 grid on vss that covers every gap between plates, and a p-tap ring under the dummy ring. Top couples 0.534 to 0.542 fF a unit to every bit, +0.006 LSB at midscale.
      - python -m brasar.array_coupling on the extracted array (tests/test_array_coupling.py); row dac_midscale_dnl
+   * - 34
+     - Sampler and driver rows on the array's schematic. Their first configurations loaded them with the array's schematic, which had lost its wire-load estimates, and met their rows (8.31 and 2.98 ns at ss_cold). With the extracted checkerboard array the converter's block benches read 10.73 ns for tracking (10.55 at ff_rc_high) against 10 ns and 5.02 ns for the MSB plate against 4 ns. The array's full-height met1 buses under the vss shield held 2.75 fF a unit of bits 9 and 8, and the fixed 1 kohm source alone then took about 9 of the 10 ns.
+     - serious
+     - The leaves' own benches are loaded with the extracted array and drivers. The array was redrawn with bits 9 to 6 in whole columns, each run of one bit one met3 sheet with no bus under it, which cut bits 9 and 8 to 0.40 and 0.34 fF a unit and the array's wiring from 3483 to 1192 fF. Tracking reads 9.39 ns and the MSB plate 3.46 ns at ss_cold.
+     - signoff/sar_sampler.toml and signoff/sar_dac_driver.toml on the extracted array; make crossings
+   * - 35
+     - Coupling of the column drawing. Run boundaries, lines under sheets and the edge columns changed the coupling from top by fractions of a femtofarad that do not scale with the units, -0.21 LSB at midscale in one draft, and a draft with a nominal +0.018 LSB missed dac_midscale_dnl at ff_hot (+0.254 LSB over 30 seeds).
+     - minor
+     - The two bit-9 columns beside the shared columns repeat their breaks and lines, the top strips reach over the ring's edge and the ties sit on matching sides. The coupling gives -0.013 LSB and the row reads -0.195 to +0.234 LSB at ff_hot.
+     - python -m brasar.array_coupling on the extracted array; row dac_midscale_dnl at three corners
+   * - 36
+     - Bit 0 and the dummy at the array's centre, as the plan draws them, would each need a line from the middle rows down under the shared columns' sheets, which adds bottom-plate load and coupling from top that does not scale.
+     - minor
+     - Bit 0 and the dummy are one point-symmetric pair at the two ends of the shared columns, so bit 0's sheet leaves with no line under another. A single unit's place sets only its own gradient error, about 0.0005 LSB for a gradient of 0.1 % across 100 um at its 54 um from the centre. Every bit from 9 down to 1 stays in pairs about the centre.
+     - placement checks in layout/sar_dac_array.py; row dac_midscale_dnl

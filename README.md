@@ -28,7 +28,7 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 | block | file | contents |
 |---|---|---|
-| DAC array | spice/sar_dac_array.spice, layout/sar_dac_array.py | one side: 1024 units of cap_mim_m3_1 (1.5 x 1.5 um), bits 9 to 0 and a dummy, common-centroid inside a ring of dummies |
+| DAC array | spice/sar_dac_array.spice, layout/sar_dac_array.py | one side: 1024 units of cap_mim_m3_1 (1.5 x 1.5 um), bits 9 to 0 and a dummy, point-symmetric inside a ring of dummies |
 | DAC driver | spice/sar_dac_driver.spice, layout/sar_dac_driver.py | split-gate inverter a bit, pfet on the vref well, nfet to vss |
 | sampler | spice/sar_sampler.spice, layout/sar_sampler.py | low-threshold transmission gate a bit, scaled with the bit |
 | common mode | spice/sar_vcm.spice | top-plate switches, short, switched res_high_po divider, power-down pull-downs |
@@ -93,13 +93,13 @@ Four leaves are drawn, each by one short klayout.db script in layout/ that share
 | cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
 |---|---|---|---|---|---|
 | sar_comparator | 17.17 x 43.99 | 755 | 153.8 | input pair common-centroid in two rows with end dummies, cell mirrored about its centre | comparator_speed, 1 mV at 0.68 V common mode, at most 20 ns |
-| sar_dac_array | 109.8 x 123.3 | 13537 | 3482.9 | bits 9 to 1 in pairs point-symmetric about the centre, bit 0 and the dummy at the centre, inside a ring of dummies, buses shielded | dac_midscale_dnl, capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, within ±0.25 LSB |
-| sar_sampler | 43.55 x 7.25 | 316 | 93.1 | the unit gate of bit 5 repeated for the upper bits, every finger wired alike | sampler_tracking, tracking time constant at most 10 ns |
-| sar_dac_driver | 27.60 x 7.02 | 194 | 43.7 | every pull-up and pull-down wider than the minimum built of equal 0.75 um fingers, so each bit has the same time constant | dac_settling, MSB plate time constant at most 4 ns |
+| sar_dac_array | 102.3 x 120.75 | 12353 | 1192.4 | every bit in units point-symmetric about the centre, bits 9 to 6 in whole columns, inside a ring of dummies | dac_midscale_dnl, capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, within ±0.25 LSB |
+| sar_sampler | 43.55 x 7.25 | 316 | 93.1 | the unit gate of bit 5 repeated for the upper bits, every finger wired alike | sampler_tracking, tracking time constant into the extracted arrays and drivers at most 10 ns |
+| sar_dac_driver | 27.60 x 7.02 | 194 | 43.7 | every pull-up and pull-down wider than the minimum built of equal 0.75 um fingers, so each bit has the same time constant | dac_settling, MSB plate time constant into the extracted array at most 4 ns |
 
 ![sar_dac_array layout](doc/sar_dac_array_layout.png)
 
-The array's units are coloured by bit. Coupling from top to a bit's bus adds to that bit's weight, so the buses run in met1 under a met2 grid on vss that covers every gap between plates. Top couples 0.534 to 0.542 fF a unit to every bit, which leaves +0.006 LSB at midscale (the DAC array layout note, from the extracted netlist of the array's own sign-off run).
+The array's units are coloured by bit. Bits 9 to 6 fill whole columns in pairs of columns mirrored about the centre, and each run of one bit in a column is one met3 sheet taken straight down to its bar, so those bits carry no bus under the plates. Bits 5 to 1, bit 0 and the dummy share two columns, point images of each other, with bit 0 and the dummy as one pair at their ends. Bits 9 and 8 then carry 0.40 and 0.34 fF a unit of bottom-plate wiring, against 2.75 fF in a first checkerboard drawing with full-height buses, which made the samplers and the drivers miss their rows (the failure note "DAC array bottom plates loaded by their buses"). Coupling from top to a bit adds to that bit's weight, so the two columns beside the shared ones repeat their breaks and lines in bit 9. Top couples 0.64 to 0.65 fF a unit to every bit from 2 to 9, and the coupling leaves -0.013 LSB at midscale (the DAC array layout note, from the extracted netlist of the array's own sign-off run).
 
 ![sar_comparator layout](doc/sar_comparator_layout.png)
 

@@ -187,13 +187,13 @@ Four leaves are drawn by klayout.db scripts, and each is signed off on its own (
 | cell | size (µm) | area (µm²) | extracted wiring (fF) | its own row, worst corner |
 |---|---|---|---|---|
 | comparator | 17.17 x 43.99 | 755 | 153.8 | 1 mV decision at 0.68 V common mode, 16.9 ns at ss_cold against 20 ns |
-| DAC array, one side | 109.8 x 123.3 | 13537 | 3482.9 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.167 to +0.142 LSB at ff_hot against ±0.25 LSB |
-| samplers, one side | 43.55 x 7.25 | 316 | 93.1 | tracking time constant, 8.31 ns at ss_cold against 10 ns |
-| DAC drivers, one side | 27.60 x 7.02 | 194 | 43.7 | MSB plate time constant, 2.98 ns at ss_cold against 4 ns |
+| DAC array, one side | 102.3 x 120.75 | 12353 | 1192.4 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.195 to +0.234 LSB at ff_hot against ±0.25 LSB |
+| samplers, one side | 43.55 x 7.25 | 316 | 93.1 | tracking time constant into the drawn arrays and drivers, 9.39 ns at ss_cold against 10 ns |
+| DAC drivers, one side | 27.60 x 7.02 | 194 | 43.7 | MSB plate time constant into the drawn array, 3.46 ns at ss_cold against 4 ns |
 
 ![DAC array layout](sar_dac_array_layout.png)
 
-The array holds 32 x 32 units of 1.5 x 1.5 µm inside a ring of dummy units. Each bit from 9 down to 1 is made of pairs of units placed point-symmetrically about the centre, and bit 0 and the dummy unit sit at the centre. The bit buses run in met1 under a met2 grid on vss, so the top plate couples to every bit in proportion to its units (0.534 to 0.542 fF a unit), which leaves +0.006 LSB of systematic error at midscale.
+The array holds 32 x 32 units of 1.5 x 1.5 µm inside a ring of dummy units. Every bit is made of units placed point-symmetrically about the centre. Bits 9 to 6 fill whole columns, each run of one bit a single met3 sheet with no bus under it, and the smaller bits share two columns. The top plate couples to every bit from 2 to 9 in proportion to its units (0.64 to 0.65 fF a unit), which leaves -0.013 LSB of systematic error at midscale.
 
 ![comparator layout](sar_comparator_layout.png)
 
