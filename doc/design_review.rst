@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - Extracted samplers and drivers hold every finger as a device (the samplers alone go from 22 to 74 instances a side), and every instance costs about 0.5 s a simulated microsecond in the converter benches, while the longest convert run took 134 s of its 180 s ceiling. The function bench written as Magic extracts took 137 s against 72 s at tt.
      - serious
      - The converter benches simulate the drawn sampler and drivers from Magic's netlist with the parallel fingers of each device merged into one instance with m and mult equal to their count (brasar.merge_fingers, make extracted), every extracted capacitance kept, given to signoff as the cells' extracted netlists, which LVS matches to the schematics. The arrays keep one instance a unit. Tolerances were not touched.
-     - tests/test_merge_fingers.py; a convert run at ss_cold and +90 % took 86.8 s of ngspice time with 339 MOS before the layout keys and 99.6 s with 339 MOS and 3084 capacitors after, four runs at a time; CPU times in the README
+     - tests/test_merge_fingers.py; a convert run at ss_cold and +90 %, alone, took 86.8 s of ngspice time with 339 MOS and 161 capacitors before the layout keys and 85.5 s with 339 MOS and 3082 capacitors on the final drawn leaves; CPU times in the README
    * - 27
      - The array's own row at the 0.20 LSB of the midscale DNL budget, met at 0.198 LSB on the schematic: a 3 sigma estimated from 30 seeds spreads by about 13 %, so it would fail about half the time with no systematic error at all.
      - minor

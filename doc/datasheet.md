@@ -67,7 +67,7 @@ Every converter figure holds the limit at each corner named. The runs are listed
 | resolution | | 10 | | | | | |
 | conversion rate | clk at 13 MHz, 13 clocks a conversion | 1 | | | 1 MS/s | | |
 | DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
-| DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +1 | | | ±3 LSB | extracted leaves, vcm and buffers schematic | [mismatch] |
+| DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +2 | | | ±3 LSB | extracted leaves, vcm and buffers schematic | [mismatch] |
 | first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
 | wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | [CI] convert |
 | staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | extracted leaves, vcm and buffers schematic | [CI] function |
@@ -80,13 +80,25 @@ Every converter figure holds the limit at each corner named. The runs are listed
 | comparator noise | input-referred, an estimate from .noise (mV rms) | 0.17 | 0.12 | 0.22 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
 | comparator decision time | 1 mV at 0.70 V common mode (ns) | 6.58 | 15.71 | 4.11 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
 | active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 39.3 | 39.8 | 40.1 | 150 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
-| of which from vref | (µA) | 30.2 | 31.2 | 30.2 | | extracted leaves, vcm and buffers schematic | [plots] |
-| power-down current | vdd and vref at 85 °C, clk running at the pin (µA) | 0.0088 | | | 1 µA | extracted leaves, vcm and buffers schematic | [CI] powerdown |
+| of which from vref | (µA) | 32.3 | 33.4 | 32.4 | | extracted leaves, vcm and buffers schematic | [plots] |
+| power-down current | vdd and vref at 85 °C with the corner's process and supply, clk running at the pin (µA) | 0.0087 | 0.0019 | 0.052 | 1 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
+| first conversion at the common-mode extremes | 0.70 and 0.80 V common mode, ±90 %, first minus steady code (LSB) | | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [common-mode] |
 | over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, vcm and buffers schematic | [CI] overrange |
 | over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] overrange |
 | lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -279 | -261 | -285 | -400 mV (the project's row) | extracted leaves, vcm and buffers schematic | [CI] entry |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
+
+### Input current
+
+The samplers draw charge from each input while they track, and their low-threshold pfets leak from the input while they are off, asleep and converting. The leak flows into bottom plates that the drivers hold, so it loads the source and does not reach the sampled charge. It is worst with fast devices, hot and at the low supply, where a pfet whose gate is at vdd is held off by only vdd - vref. The figures are the average current into the worse of the two inputs at input common modes of 0.70 and 0.80 V and ±90 % of full scale, asleep from 0.3 µs after power-down to the release and converting over four whole frames, from [common-mode] (extracted leaves, vcm and buffers schematic).
+
+| condition | ss_cold | ff_hot | ff, 85 °C, 1.71 V |
+|---|---|---|---|
+| asleep (nA) | 0.061 | 2.25 | 140 |
+| converting (µA) | 0.28 | 0.33 | 0.37 |
+
+With 1.5 V across every switch a sampler leaks 266 nA at ff, 85 °C and 1.71 V ([crossings], sampler_tracking, extracted sampler), which bounds the input current asleep over the whole input range. Through a 100 kΩ source that is 27 mV (9 LSB), so the inputs should be driven from at most the 1 kΩ that every figure assumes.
 
 ### Controller
 
@@ -170,7 +182,7 @@ The curves below were drawn by `make plots` (brasar/plots.py) from the runs name
 
 ![DNL and endpoint INL](dnl_inl.png)
 
-DNL and endpoint INL over every code, from the servo at N = 10 on the model at tt with nominal devices ([plots] model run). With no mismatch the spread is the comparator's noise left on each edge by the servo's last steps (0.17 mV rms, about 0.06 LSB a decision). The two end edges carry the same noise and set the line, which gives the INL its slight tilt.
+DNL and endpoint INL over every code, from the servo at N = 10 on the model at tt with nominal devices ([plots] model run). With no mismatch the spread is the comparator's noise left on each edge by the servo's last steps (0.20 mV rms, about 0.07 LSB a decision). The two end edges carry the same noise and set the line, which gives the INL its slight tilt.
 
 ![comparator offset](comparator_offset.png)
 
@@ -212,6 +224,8 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 | run | command | what it holds |
 |---|---|---|
 | [CI] | `.ci/run` on a clean clone of commit 863a0f6 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml) | every row of the specification and the project's own rows, with the values in build/signoff/brasar/spec/table.md |
-| [plots] | `make plots`: `signoff sim signoff/brasar.toml` of power at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above and the current at ss_cold and ff_hot, which CI runs at tt only |
-| [mismatch] | `make mismatch` | the converter at 10 seeds at tt, recorded in the Mismatch note |
-| [blocks] | `make blocks` | the block benches, recorded in the Block benches note |
+| [plots] | `make plots` on commit df0e5c3: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
+| [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
+| [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
+| [crossings] | `make crossings` on commit df0e5c3 | the block benches at the crossings of the corners, recorded in the Crossings note |
+| [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |
