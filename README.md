@@ -52,37 +52,42 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers extracted from their layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves ("extracted leaves, vcm and buffers schematic"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves and the vcm schematic at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml (through `make check`) on a clean clone of commit 863a0f6. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers extracted from their layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves ("extracted leaves, vcm and buffers schematic"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves and the vcm schematic at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the four leaf configurations (through `make check`) on a clean clone of commit e695838. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | extracted leaves, vcm and buffers schematic | convert |
+| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | extracted leaves, vcm and buffers schematic | convert |
 | first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, vcm and buffers schematic | convert |
 | wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | convert |
 | function_error | 3 LSB | 1 | | | extracted leaves, vcm and buffers schematic | function |
 | function_clocks | 13 | 13 | | | extracted leaves, vcm and buffers schematic | function |
-| active_current | 150 uA | 39.3 | | | extracted leaves, vcm and buffers schematic | power |
-| powerdown_current (85 C) | 1 uA | 0.0088 | | | extracted leaves, vcm and buffers schematic | powerdown |
-| comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -3.78 to +3.21 | | | extracted | comparator_offset |
-| comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.17 | 0.12 | 0.22 | extracted | comparator_noise |
-| comparator_speed (1 mV at 0.70 V common mode, the project's own row) | 20 ns | 6.58 | 15.71 | 4.11 | extracted | comparator_speed |
-| entry_plate_min (the project's own row) | -400 mV | -279 | -261 | -285 | extracted leaves, vcm and buffers schematic | entry |
+| active_current | 150 uA | 42.8 | | | extracted leaves, vcm and buffers schematic | power |
+| powerdown_current (85 C) | 1 uA | 0.0087 | | | extracted leaves, vcm and buffers schematic | powerdown |
+| comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -4.78 to +3.90 | | | extracted | comparator_offset |
+| comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.20 | 0.14 | 0.26 | extracted | comparator_noise |
+| comparator_speed (1 mV at 0.68 V common mode, the project's own row, signoff/sar_comparator.toml) | 20 ns | 6.42 | 16.93 | 3.85 | extracted | comparator_speed |
+| dac_midscale_dnl (two arrays, 30 seeds, mean ± 3 sigma, the project's own row, signoff/sar_dac_array.toml) | ±0.25 LSB | -0.189 to +0.227 | -0.183 to +0.219 | -0.195 to +0.234 | extracted | dac_mismatch |
+| sampler_tracking (into the extracted arrays and drivers, the project's own row, signoff/sar_sampler.toml) | 10 ns | 7.56 | 9.39 | 6.22 | extracted | sampler_tracking |
+| dac_settling (MSB plate into the extracted array, the project's own row, signoff/sar_dac_driver.toml) | 4 ns | 2.38 | 3.46 | 1.69 | extracted | dac_settling |
+| entry_plate_min (the project's own row) | -400 mV | -324 | -286 | -367 | extracted leaves, vcm and buffers schematic | entry |
 | entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | extracted leaves, vcm and buffers schematic | entry |
 | overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
 | overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
-| dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | model | model |
-| dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | model | model |
-| inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.291 | 0.217 | 0.336 | model | model |
-| dnl_511_typical (nominal devices, the project's own row) | ±0.5 LSB | -0.024 | | | model | model |
-| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | +0.083 | +0.070 | +0.083 | model, and extracted leaves with vcm and buffers schematic | agreement |
-| midscale edge by the transistor servo at N = 6 | | -0.119 LSB | -0.119 LSB | -0.119 LSB | extracted leaves, vcm and buffers schematic | agreement |
+| dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 | model | model |
+| dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 | model | model |
+| inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.360 | 0.290 | 0.478 | model | model |
+| dnl_511_typical (nominal devices, the project's own row) | ±0.5 LSB | -0.049 | | | model | model |
+| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | -0.155 | +0.018 | -0.155 | model, and extracted leaves, vcm and buffers schematic | agreement |
+| midscale edge by the transistor servo at N = 6 | | +0.119 LSB | -0.119 LSB | +0.119 LSB | extracted leaves, vcm and buffers schematic | agreement |
 | logic_bench (failed checks of 130712, 1091 conversions) | 0 | 0 | | | RTL with the ideal model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL with the ideal model | logic |
 | flow_setup_slack (worst of slow and fast) | 0 ns | 1.91 | | | routed controller, OpenRCX | flow |
 | flow_hold_slack (worst of slow and fast) | 0 ns | 0.17 | | | routed controller, OpenRCX | flow |
 | flow_violations (detailed routing and KLayout DRC) | 0 | 0 | | | routed controller | flow |
 
-Four planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a layout that leaves out the vias tying the comparator's n-well ring to vdd fails LVS, bit 8 of the DAC array written with 255 units fails dnl_511_typical (dnl_511 +0.950 LSB), and a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks).
+Five planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
+
+The endpoint INL and the DNL of code 511 spread more than before the arrays were drawn (0.336 and ±0.22 LSB at ff_hot), because every extracted unit now has its own mismatch draw, where the schematic drew each bit once, and the comparator's noise estimate rose with its smaller integration capacitors. entry_plate_min came nearer its limit, -367 mV at ff_hot against -285 mV, since the drawn array's top plates carry less parasitic to vss than the estimate did. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 
 The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
 
@@ -148,4 +153,6 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each drawn leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml and sar_dac_driver.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet.
 
-A whole .ci/run took 1063 s of wall time on a clean clone of commit 863a0f6 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the longest convert run took 134 s, function 115 s, overrange 87 s, power 80 s, entry 44 s, powerdown 30 s, and the transistor servo 255 to 267 s a corner over its six runs. A model run took about 20 s of CPU (1006 s for the block runs and 795 s for the servo's Icarus runs over its 93 runs), the flow 149 s of wall time and 200 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 95 s. The comparator's own configuration, with its DRC, LVS, extraction and layout fault, took under a minute.
+A whole .ci/run took 1022 s of wall time and 4940 s of CPU on a clean clone of commit e695838 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the convert runs took 85 to 126 s against their 180 s ceiling, function 87 s, power 77 s, overrange 62 s, entry 33 to 36 s, powerdown 33 s, and the transistor servo 189 to 200 s a corner over its six runs. A model run took about 21 s of CPU (1135 s for the block runs and 790 s for the servo's Icarus runs over its 91 runs), the flow 118 s of wall time and 156 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 101 s. Each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took under a minute.
+
+Drawing the arrays, samplers and drivers cost the converter benches nothing measurable. One convert run at ss_cold and +90 %, alone on the machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count.

@@ -66,26 +66,26 @@ Every converter figure holds the limit at each corner named. The runs are listed
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | | | |
 | conversion rate | clk at 13 MHz, 13 clocks a conversion | 1 | | | 1 MS/s | | |
-| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, 0 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
+| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
 | DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +2 | | | ±3 LSB | extracted leaves, vcm and buffers schematic | [mismatch] |
 | first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
 | wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | [CI] convert |
 | staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | extracted leaves, vcm and buffers schematic | [CI] function |
 | clocks a conversion | free-running | 13 | | | 13 | extracted leaves, vcm and buffers schematic | [CI] function |
-| DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 | ±0.5 LSB | model | [CI] model |
-| DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 | ±0.5 LSB | model | [CI] model |
-| endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.291 | 0.217 | 0.336 | 1 LSB (goal) | model | [CI] model |
-| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | +0.083 | +0.070 | +0.083 | ±0.5 LSB | model, and extracted leaves with vcm and buffers schematic | [CI] agreement |
-| comparator offset | mean ± 3 sigma of 30 seeds (mV) | -3.78 to +3.21 | | | ±15 mV | extracted | [CI] comparator_offset |
-| comparator noise | input-referred, an estimate from .noise (mV rms) | 0.17 | 0.12 | 0.22 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
-| comparator decision time | 1 mV at 0.70 V common mode (ns) | 6.58 | 15.71 | 4.11 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
-| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 39.3 | 39.8 | 40.1 | 150 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
+| DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 | ±0.5 LSB | model | [CI] model |
+| DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 | ±0.5 LSB | model | [CI] model |
+| endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.360 | 0.290 | 0.478 | 1 LSB (goal) | model | [CI] model |
+| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | -0.155 | +0.018 | -0.155 | ±0.5 LSB | model, and extracted leaves with vcm and buffers schematic | [CI] agreement |
+| comparator offset | mean ± 3 sigma of 30 seeds (mV) | -4.78 to +3.90 | | | ±15 mV | extracted | [CI] comparator_offset |
+| comparator noise | input-referred, an estimate from .noise (mV rms) | 0.20 | 0.14 | 0.26 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
+| comparator decision time | 1 mV at 0.68 V common mode, the lowest that the input common-mode range gives (ns) | 6.42 | 16.93 | 3.85 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
+| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 42.8 | 43.1 | 43.7 | 150 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
 | of which from vref | (µA) | 32.3 | 33.4 | 32.4 | | extracted leaves, vcm and buffers schematic | [plots] |
 | power-down current | vdd and vref at 85 °C with the corner's process and supply, clk running at the pin (µA) | 0.0087 | 0.0019 | 0.052 | 1 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
 | first conversion at the common-mode extremes | 0.70 and 0.80 V common mode, ±90 %, first minus steady code (LSB) | | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [common-mode] |
 | over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, vcm and buffers schematic | [CI] overrange |
 | over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] overrange |
-| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -279 | -261 | -285 | -400 mV (the project's row) | extracted leaves, vcm and buffers schematic | [CI] entry |
+| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -324 | -286 | -367 | -400 mV (the project's row) | extracted leaves, vcm and buffers schematic | [CI] entry |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
 
@@ -196,7 +196,7 @@ Average current from vdd and vref at 1 MS/s and +30 % of full scale, at each cor
 
 Four leaves are drawn by klayout.db scripts, and each is signed off on its own (DRC in KLayout and Magic, LVS, extraction and one row on that block at tt, ss_cold and ff_hot). The converter's figures are simulated with these four from their extracted layouts. The vcm block and the interface buffers are still schematics with estimated wire loads, and the wires between the leaves are estimates from a floorplan.
 
-| cell | size (µm) | area (µm²) | extracted wiring (fF) | its own row, worst corner |
+| cell | size (µm) | area (µm²) | extracted wiring (fF) | its own row, worst corner ([CI]) |
 |---|---|---|---|---|
 | comparator | 17.17 x 43.99 | 755 | 153.8 | 1 mV decision at 0.68 V common mode, 16.9 ns at ss_cold against 20 ns |
 | DAC array, one side | 102.3 x 120.75 | 12353 | 1192.4 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.195 to +0.234 LSB at ff_hot against ±0.25 LSB |
@@ -223,7 +223,7 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 
 | run | command | what it holds |
 |---|---|---|
-| [CI] | `.ci/run` on a clean clone of commit 863a0f6 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and signoff/sar_comparator.toml) | every row of the specification and the project's own rows, with the values in build/signoff/brasar/spec/table.md |
+| [CI] | `.ci/run` on a clean clone of commit e695838 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the four drawn leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
 | [plots] | `make plots` on commit df0e5c3: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
 | [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |

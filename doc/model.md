@@ -30,7 +30,7 @@ The model leaves out charge injection of the top-plate switches, the comparator'
 The model bench (`python3 -m brasar.model_bench`, bench model of signoff/brasar.toml) runs once for each corner and sample. It composes each block run from a bench deck of benches/ with signoff's header and netlist after the deck's title line, runs it in the run's own folder with one thread, reads its figures strictly (brasar/ngspice_log.py) and writes params.txt there. Nothing is shared between runs. A failed run or a missing or garbled value stops the bench with a non-zero exit.
 
 - dac_mismatch reads every bit of both arrays in one .ac run, so one sample draws both sides independently.
-- top_plate_load drives both top plates in antiphase at 1 MHz, as the DAC moves them, with each side's bottom plates following its top plate. The bit capacitances then carry no current, and each source reads the array's top-plate wiring, the junctions of the vcm switches and of the short, twice the coupling between the plates and the extracted comparator's input with its clock low (precharge, as at sampling and before each decision). The core's 10 fF wire to the comparator is added from spice/brasar_core.spice, because the core is not a cell of its own.
+- top_plate_load drives both top plates in antiphase at 1 MHz, as the DAC moves them, with each side's bottom plates following its top plate. The bit capacitances then carry no current, and each source reads the array's top-plate wiring, the junctions of the vcm switches and of the short, twice the coupling between the plates and the extracted comparator's input with its clock low (precharge, as at sampling and before each decision). The core's 5 fF estimate of the wire to the comparator is added from spice/brasar_core.spice, because the core is not a cell of its own.
 - comparator_offset_search finds the extracted comparator's threshold in twelve steps over ±40 mV (a 0.02 mV bracket). Each step is a 152 ns transient from the operating point with the input source altered, and the second of its two decisions is read (see the note "Offset search read low from the operating point").
 - comparator_noise is the project's noise bench. Its transient now has a 40 ps largest step, which moved noise_mv by at most 0.05 % (0.11618 to 0.11623 mV at ss_cold, unchanged at tt and ff_hot) and cut its CPU time from about 19 s to 3 to 5 s.
 - dac_settling is the project's MSB settling bench.
@@ -52,64 +52,52 @@ A missing code's integrator settles on the transition that passes it by, so the 
 
 ## Results
 
-Every figure in this section is a model figure, with parameters from the schematic blocks and the comparator extracted from its layout.
+Every figure in this section is a model figure, with parameters from block runs of the comparator, both arrays and the drivers as extracted from their layouts and of the vcm block's schematic.
 
-On nominal devices at tt (`signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1`):
+On nominal devices (`make model`, `signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`, on commit e695838):
 
-| figure | value |
-|---|---|
-| dnl_511_lsb | -0.024 |
-| dnl_512_lsb | +0.049 |
-| inl_lsb | 0.188 (code 977) |
-| missing_codes | 0 |
-| unit capacitance (fF) | 5.445 |
-| ctop_p_ff, ctop_n_ff | 219.48, 219.13 (209.48 and 209.13 from top_plate_load) |
-| offset_mv | -0.068 |
-| noise_mv | 0.172 |
-| msb_tau_ns, residue | 1.972, 3.4e-9 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl_511_lsb | -0.049 | -0.049 | -0.024 |
+| dnl_512_lsb | +0.049 | +0.049 | +0.049 |
+| inl_lsb | 0.272 (code 618) | 0.194 (code 1004) | 0.272 (code 618) |
+| missing_codes | 0 | 0 | 0 |
+| unit capacitance (fF) | 6.095 | 7.440 | 4.954 |
+| ctop_p_ff, ctop_n_ff | 211.18, 210.83 | 215.76, 215.38 | 206.86, 206.56 |
+| offset_mv | -0.068 | -0.049 | -0.068 |
+| noise_mv | 0.201 | 0.138 | 0.258 |
+| msb_tau_ns, residue | 2.38, 9.5e-8 | 3.46, 1.5e-5 | 1.69, 1.2e-10 |
 
-The nominal INL and DNL are the servo's noise. The comparator's 0.17 mV rms is 0.06 LSB a decision, and the last steps of a damped servo at N = 10 leave a few hundredths of an LSB of it on every edge, so the worst of 1023 edges reaches about 0.19 LSB.
+The nominal INL and DNL are the servo's noise. The comparator's 0.20 mV rms at tt is 0.07 LSB a decision, and the last steps of a damped servo at N = 10 leave a few hundredths of an LSB of it on every edge, so the worst of 1023 edges reaches about 0.27 LSB. The unit holds the drawn array's coupling from top to each bit, 0.65 fF a unit, and the top-plate load holds the array's own wiring to vss and the core's 5 fF estimate of the wire to the comparator.
 
-With three mismatch samples at tt (`signoff sim signoff/brasar.toml model --corner tt --samples 3 -j 1`, seeds 1 to 3):
-
-| seed | offset_mv | dnl_511_lsb | dnl_512_lsb | inl_lsb |
-|---|---|---|---|---|
-| 1 | +0.010 | +0.064 | -0.012 | 0.219 |
-| 2 | -1.572 | -0.117 | -0.013 | 0.203 |
-| 3 | -1.201 | 0.000 | +0.111 | 0.218 |
-
-The model rows' own samples, 30 a corner with seeds 1 to 30, were run with the command of `make model-samples` (`signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot -j 2`, run directly, which also runs each corner once on nominal devices for dnl_511_typical). No code was missing in any of the 93 runs. The rows judge mean plus and minus 3 sigma.
+The model rows' own samples, 30 a corner with seeds 1 to 30, are those of CI's run of commit e695838 (`signoff run signoff/brasar.toml`, which also runs tt once on nominal devices for dnl_511_typical). No code was missing in any of the 91 runs. The rows judge mean plus and minus 3 sigma. Seeds 1 to 3 at tt read offsets of +0.36, -1.98 and -0.34 mV, dnl_511 of +0.054, +0.133 and -0.037 LSB, and inl of 0.246, 0.269 and 0.256 LSB.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dnl_511_lsb, mean and sigma | | -0.013, 0.069 | +0.001, 0.060 | -0.007, 0.072 |
-| dnl_511_lsb, mean ± 3 sigma | ±0.5 | -0.219 to +0.192 | -0.179 to +0.181 | -0.222 to +0.208 |
-| dnl_512_lsb, mean and sigma | | -0.002, 0.054 | -0.004, 0.035 | -0.016, 0.055 |
-| dnl_512_lsb, mean ± 3 sigma | ±0.5 | -0.163 to +0.159 | -0.109 to +0.102 | -0.182 to +0.149 |
-| inl_lsb, mean + 3 sigma (stretch) | 1 | 0.291 | 0.217 | 0.336 |
-| offset_mv, mean ± 3 sigma | | -3.75 to +3.25 | -3.73 to +3.34 | -3.82 to +3.22 |
-| nominal devices: dnl_511, dnl_512, inl (LSB) | | -0.024, +0.049, 0.188 | -0.024, +0.076, 0.168 | -0.024, +0.049, 0.272 |
-| nominal devices: offset_mv, noise_mv, msb_tau_ns | | -0.068, 0.172, 1.97 | -0.029, 0.116, 2.74 | -0.088, 0.223, 1.42 |
+| dnl_511_lsb, mean and sigma | | +0.013, 0.079 | +0.016, 0.070 | +0.017, 0.095 |
+| dnl_511_lsb, mean ± 3 sigma | ±0.5 | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 |
+| dnl_512_lsb, mean and sigma | | -0.030, 0.055 | -0.021, 0.037 | -0.041, 0.064 |
+| dnl_512_lsb, mean ± 3 sigma | ±0.5 | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 |
+| inl_lsb, mean + 3 sigma (stretch) | 1 | 0.360 | 0.290 | 0.478 |
+| offset_mv, mean ± 3 sigma | | -4.69 to +3.98 | -4.57 to +3.96 | -4.79 to +4.04 |
 
-Every row is met at every corner, with the worst at ff_hot, where the units are smallest and the noise largest. The offset's spread at tt agrees with that of the ramp bench over the same 30 seeds (-3.78 to +3.21 mV, brasar, section Results). The nominal dnl_511 is the same at the three corners because the unit scales alike on both sides and the servo's steps come out the same.
+Every row is met at every corner, with the worst at ff_hot, where the units are smallest and the noise largest. The offset's spread at tt agrees with that of the ramp bench over the same 30 seeds (-4.78 to +3.90 mV, brasar, section Results). Before the arrays were drawn, dnl_511 read -0.222 to +0.208 LSB and the INL 0.336 LSB at ff_hot (CI's run of commit 863a0f6). The spread grew because Magic writes every unit as its own instance with its own draw, where the schematic drew each bit once with mult equal to its units, and because the comparator's smaller integration capacitors raised its noise from 0.22 to 0.26 mV at ff_hot.
 
-The 93 runs took 1704 s of user time, two at a time, so 18.3 s of CPU a run, and 890 s of wall time.
-
-A model run took 17.7 s of CPU at tt on nominal devices, of which the block runs took 8.4 s (dac_mismatch 0.2, top_plate_load 0.3, comparator_offset_search 3.1, comparator_noise 3.0, dac_settling 1.9) and the servo's ten Icarus runs 8.1 s. Over the three samples and the nominal run above, runs took 18.3 s on average (73.3 s of user time for four runs, one at a time).
+A model run took 21.1 s of CPU on average over CI's 91 runs (1135 s for the block runs and 790 s for the servo's Icarus runs), and 19.4 to 20.1 s for the three nominal runs above (68.3 s of user time, two at a time).
 
 ## Agreement
 
-The agreement bench (`python3 -m brasar.transistor_servo --code 512 --iterations 6`) finds the edge of code 512 on the transistors (schematic, comparator extracted) by the servo at N = 6, then makes the model's block runs at the same corner in its folder's model/ and finds the same edge by the servo at N = 10 over the model. It prints midscale_transistor_lsb, midscale_model_lsb and their difference midscale_delta_lsb (model less transistors), which the row model_agreement holds within ±0.5 LSB.
+The agreement bench (`python3 -m brasar.transistor_servo --code 512 --iterations 6`) finds the edge of code 512 on the transistors (extracted leaves, vcm and buffers schematic) by the servo at N = 6, then makes the model's block runs at the same corner in its folder's model/ and finds the same edge by the servo at N = 10 over the model. It prints midscale_transistor_lsb, midscale_model_lsb and their difference midscale_delta_lsb (model less transistors), which the row model_agreement holds within ±0.5 LSB.
 
-At tt (`signoff sim signoff/brasar.toml agreement --corner tt -j 1`, 229 s of CPU for the whole run):
+In CI's run of commit e695838:
 
-| figure | value |
-|---|---|
-| midscale_transistor_lsb | -0.119 |
-| midscale_model_lsb | -0.036 |
-| midscale_delta_lsb | +0.083 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| midscale_transistor_lsb | +0.119 | -0.119 | +0.119 |
+| midscale_model_lsb | -0.036 | -0.102 | -0.036 |
+| midscale_delta_lsb | -0.155 | +0.018 | -0.155 |
 
-The servo at N = 6 resolves the transistor edge to about 0.13 LSB, so the difference is within what the two servos resolve. CI's run of commit 863a0f6 gave the same +0.083 LSB at tt, +0.070 LSB at ss_cold and +0.083 LSB at ff_hot, with the transistor edge at -0.119 LSB at every corner.
+The servo at N = 6 resolves the transistor edge to about 0.13 LSB, and the transistor edges above sit one such step either side of zero, so the difference is within what the two servos resolve. The transistor servo's six runs took 189 to 200 s of ngspice time a corner. Before the arrays, samplers and drivers were drawn, CI's run of commit 863a0f6 gave +0.083, +0.070 and +0.083 LSB, with the transistor edge at -0.119 LSB at every corner.
 
 ## Planted fault
 
