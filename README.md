@@ -89,7 +89,7 @@ Five planted faults are caught in the same run. A vcm pull-down whose drain is w
 
 The endpoint INL and the DNL of code 511 spread more than before the arrays were drawn (0.336 and ±0.22 LSB at ff_hot), because every extracted unit now has its own mismatch draw, where the schematic drew each bit once, and the comparator's noise estimate rose with its smaller integration capacitors. entry_plate_min came nearer its limit, -367 mV at ff_hot against -285 mV, since the drawn array's top plates carry less parasitic to vss than the estimate did. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 
-The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
+The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, the array's drawing and its coupling in the DAC array layout note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
 
 ## Layout
 
@@ -151,7 +151,7 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each drawn leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml and sar_dac_driver.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet.
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each drawn leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml and sar_dac_driver.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet, and the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note).
 
 A whole .ci/run took 1022 s of wall time and 4940 s of CPU on a clean clone of commit e695838 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the convert runs took 85 to 126 s against their 180 s ceiling, function 87 s, power 77 s, overrange 62 s, entry 33 to 36 s, powerdown 33 s, and the transistor servo 189 to 200 s a corner over its six runs. A model run took about 21 s of CPU (1135 s for the block runs and 790 s for the servo's Icarus runs over its 91 runs), the flow 118 s of wall time and 156 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 101 s. Each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took under a minute.
 
