@@ -126,3 +126,15 @@ def tap_ring(drawing, kind, x1, y1, x2, y2, strap_sides=()):
         if side in strap_sides:
             drawing.cuts("mcon", a, b + 0.5, c, d - 0.5, 0.17, 0.25)
             drawing.box("met1", a + 0.075, b + 0.4, c - 0.075, d - 0.4)
+
+
+def tap_strip(drawing, kind, x1, x2, y, inset=0.5, strap=False):
+    """A horizontal tap centred on y with li along it, and met1 over it where strapped."""
+    half = TAP_WIDTH / 2
+    drawing.box("tap", x1, y - half, x2, y + half)
+    drawing.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y - half - IMPLANT, x2 + IMPLANT, y + half + IMPLANT)
+    drawing.box("li", x1 + 0.12, y - half + 0.12, x2 - 0.12, y + half - 0.12)
+    drawing.cuts("licon", x1 + inset, y - half, x2 - inset, y + half, 0.17, 0.25)
+    if strap:
+        drawing.cuts("mcon", x1 + inset, y - half, x2 - inset, y + half, 0.17, 0.25)
+        drawing.box("met1", x1 + 0.4, y - half + 0.075, x2 - 0.4, y + half - 0.075)

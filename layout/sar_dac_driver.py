@@ -1,6 +1,6 @@
 import sys
 
-from primitives import CONTACT_Y, ENDCAP, IMPLANT, STUB_WIDTH, Drawing, Island
+from primitives import CONTACT_Y, ENDCAP, IMPLANT, STUB_WIDTH, Drawing, Island, tap_strip
 
 # WIRING
 TRACK_PITCH = 0.5
@@ -32,15 +32,6 @@ def implant_and_npc(drawing, kind, places, y):
     height = max(device.width for _, device in places)
     drawing.box("nsdm" if kind == "n" else "psdm", left - IMPLANT, y - IMPLANT, right + IMPLANT, y + height + IMPLANT)
     drawing.box("npc", left - 0.1, y - CONTACT_Y - 0.185, right + 0.1, y - CONTACT_Y + 0.185)
-
-
-def tap_strip(drawing, kind, x1, x2, y):
-    """A horizontal tap centred on y, with li along it and licons; met1 reaches it from the device stubs."""
-    half = 0.205
-    drawing.box("tap", x1, y - half, x2, y + half)
-    drawing.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y - half - IMPLANT, x2 + IMPLANT, y + half + IMPLANT)
-    drawing.box("li", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085)
-    drawing.cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.25)
 
 
 def segment(drawing, y, xs):
@@ -125,8 +116,9 @@ def driver():
     implant_and_npc(drawing, "p", [(centre - pfet.extent / 2, pfet) for _, centre, pfet, _ in columns], pfet_y)
 
     # TAPS AND RAILS
-    tap_strip(drawing, "p", left + 0.3, right - 0.3, vss_y)
-    tap_strip(drawing, "n", left + 0.3, right - 0.3, vref_y)
+    # met1 reaches the taps from the device stubs, so they carry no strap of their own.
+    tap_strip(drawing, "p", left + 0.3, right - 0.3, vss_y, inset=0.2)
+    tap_strip(drawing, "n", left + 0.3, right - 0.3, vref_y, inset=0.2)
     for y in (vss_y, vref_y):
         drawing.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
     drawing.box("nwell", left, pfet_y - 0.5, right, vref_y + 0.205 + 0.18)

@@ -1,6 +1,6 @@
 import sys
 
-from primitives import CONTACT_Y, IMPLANT, TAP_WIDTH, Drawing, Island
+from primitives import CONTACT_Y, IMPLANT, TAP_WIDTH, Drawing, Island, tap_strip
 
 # BITS
 # Name, fingers, nfet and pfet width. Bits 9 to 6 repeat the unit TG of bit 5 finger by finger.
@@ -28,16 +28,6 @@ GATE_BAR = 0.30
 VIN_BUS = 0.50
 BIT_BUS = 0.40
 MARGIN = 0.5
-
-
-def tap_strip(drawing, kind, x1, x2, y):
-    half = TAP_WIDTH / 2
-    drawing.box("tap", x1, y - half, x2, y + half)
-    drawing.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y - half - IMPLANT, x2 + IMPLANT, y + half + IMPLANT)
-    drawing.box("li", x1 + 0.12, y - half + 0.12, x2 - 0.12, y + half - 0.12)
-    drawing.cuts("licon", x1 + 0.5, y - half, x2 - 0.5, y + half, 0.17, 0.25)
-    drawing.cuts("mcon", x1 + 0.5, y - half, x2 - 0.5, y + half, 0.17, 0.25)
-    drawing.box("met1", x1 + 0.4, y - half + 0.075, x2 - 0.4, y + half - 0.075)
 
 
 def contact_column(drawing, x, bottom, top):
@@ -73,8 +63,8 @@ def sampler():
     drawing.box("lvtn", left - 0.18, NFET_Y - 0.18, right + 0.18, PFET_Y + p_height + 0.18)
 
     # TAPS AND WELL
-    tap_strip(drawing, "p", left - MARGIN, right + MARGIN, PTAP_Y)
-    tap_strip(drawing, "n", left - MARGIN, right + MARGIN, NTAP_Y)
+    tap_strip(drawing, "p", left - MARGIN, right + MARGIN, PTAP_Y, strap=True)
+    tap_strip(drawing, "n", left - MARGIN, right + MARGIN, NTAP_Y, strap=True)
     drawing.box("nwell", left - MARGIN - 0.2, WELL_BOTTOM, right + MARGIN + 0.2, NTAP_Y + TAP_WIDTH / 2 + 0.2)
 
     # GATE BARS
