@@ -93,7 +93,7 @@ The block benches and their figures are in the Block benches note, the block ben
 
 ## Layout
 
-Four leaves are drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The vcm block and the buffers are still schematics with estimated wire loads.
+Four leaves are drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The vcm block and the buffers are still schematics with estimated wire loads. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit e695838.
 
 | cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
 |---|---|---|---|---|---|
