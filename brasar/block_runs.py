@@ -19,7 +19,7 @@ BITS = [str(bit) for bit in range(9, -1, -1)] + ["d"]
 CAPACITORS = [f"c{side}{bit}_ff" for side in "pn" for bit in BITS]
 
 # Model parameters in the order of a parameter file.
-NAMES = CAPACITORS + ["ctop_p_ff", "ctop_n_ff", "offset_mv", "noise_mv", "msb_tau_ns", "vref_v"]
+NAMES = CAPACITORS + ["ctop_p_ff", "ctop_n_ff", "offset_mv", "kickback_mv", "noise_mv", "msb_tau_ns", "vref_v"]
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$")
@@ -41,10 +41,19 @@ def core_capacitor(name, path=ROOT / "spice/brasar_core.spice"):
     return spice_number(found[0]) * 1e15
 
 
-def compose(bench, header, netlist):
-    """The bench deck with the run's models and cells after its title line."""
+def compose(bench, header, netlist, parameters=None):
+    """The bench deck with the run's models and cells after its title line.
+
+    Parameters given are set last, as signoff sets a row's parameters, so they
+    override the deck's own defaults.
+    """
     text = Path(bench).read_text()
     title, body = text.split("\n", 1)
+    if parameters:
+        body, ends = re.subn(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n")
+        if ends != 1:
+            raise LogError(f"{bench} does not end on .end, so no parameter can be set after its body")
+        body += "".join(f".param {name}={value:.10g}\n" for name, value in parameters.items()) + ".end\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -61,11 +70,11 @@ class BlockRuns:
         # file from the folder it runs in.
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    def run(self, name, names):
+    def run(self, name, names, parameters=None):
         bench = self.benches / f"{name}.sp"
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(compose(bench, self.header, self.netlist))
+        deck.write_text(compose(bench, self.header, self.netlist, parameters))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
@@ -88,6 +97,9 @@ class BlockRuns:
         values["ctop_n_ff"] = load["ctop_n_load_ff"] + core_capacitor("cwire_top_n")
 
         values.update(self.run("comparator_offset_search", ["offset_mv"]))
+
+        # Kickback against the drivers, searched about the offset just found.
+        values.update(self.run("dac_kickback", ["kickback_mv"], {"centre_mv": values["offset_mv"]}))
         values.update(self.run("comparator_noise", ["noise_mv"]))
         values.update(self.run("dac_settling", ["msb_tau_ns"]))
         values["vref_v"] = float(vref)

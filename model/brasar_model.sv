@@ -12,7 +12,7 @@ module brasar_model (
 );
 
   localparam int BITS = 11;        // bits 9 to 0 and the dummy, index 10
-  localparam int PARAMETERS = 2 * BITS + 6;
+  localparam int PARAMETERS = 2 * BITS + 7;
 
   // PARAMETERS
   real    cap_p [BITS];            // fF
@@ -20,6 +20,7 @@ module brasar_model (
   real    ctop_p;                  // top-plate parasitic to vss, fF
   real    ctop_n;
   real    offset;                  // V, inp - inn at which the comparator flips
+  real    kickback;                // V of threshold for each unit of vref share, side n less side p
   real    noise_sigma;             // V rms a decision
   real    msb_tau;                 // ns
   real    vref;                    // V
@@ -54,8 +55,9 @@ module brasar_model (
       0: return "ctop_p_ff";
       1: return "ctop_n_ff";
       2: return "offset_mv";
-      3: return "noise_mv";
-      4: return "msb_tau_ns";
+      3: return "kickback_mv";
+      4: return "noise_mv";
+      5: return "msb_tau_ns";
       default: return "vref_v";
     endcase
   endfunction
@@ -106,9 +108,10 @@ module brasar_model (
     ctop_p = values[2 * BITS];
     ctop_n = values[2 * BITS + 1];
     offset = values[2 * BITS + 2] * 1e-3;
-    noise_sigma = values[2 * BITS + 3] * 1e-3;
-    msb_tau = values[2 * BITS + 4];
-    vref = values[2 * BITS + 5];
+    kickback = values[2 * BITS + 3] * 1e-3;
+    noise_sigma = values[2 * BITS + 4] * 1e-3;
+    msb_tau = values[2 * BITS + 5];
+    vref = values[2 * BITS + 6];
     if (ctop_p < 0.0 || ctop_n < 0.0 || noise_sigma < 0.0 || msb_tau < 0.0 || vref <= 0.0)
       $fatal(1, "brasar_model: %s gives a negative parasitic, noise or time constant, or no vref", path);
   endtask
@@ -124,6 +127,7 @@ module brasar_model (
     ctop_p = 0.0;
     ctop_n = 0.0;
     offset = 0.0;
+    kickback = 0.0;
     noise_sigma = 0.0;
     msb_tau = 0.0;
     vref = 1.5;
@@ -207,7 +211,22 @@ module brasar_model (
     return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * 3.14159265358979 * second);
   endfunction
 
-  real top_p_volts, top_n_volts, residue, noise;
+  // KICKBACK
+  // The comparator's kickback lands on the floating top plates, and each side's
+  // drivers pull their plates back, the pfets of the plates on vref at another
+  // rate than the nfets of those on vss. The threshold therefore moves with the
+  // difference of the two sides' shares of capacitance on vref:
+  //   threshold = offset + kickback (share_n - share_p)
+  // which is zero at every midscale trial and a gain error elsewhere.
+  function real vref_share_difference();
+    real share;
+    share = 0.0;
+    for (int index = 0; index < BITS; index++)
+      share += (n_hi[index] ? cap_n[index] / total_n : 0.0) - (p_hi[index] ? cap_p[index] / total_p : 0.0);
+    return share;
+  endfunction
+
+  real top_p_volts, top_n_volts, residue, noise, threshold;
 
   // A tie keeps the bit, so an input exactly on an ideal edge converts to the
   // code above it, as floor(512 + vd / LSB) does.
@@ -219,8 +238,9 @@ module brasar_model (
       first_trial = 1'b0;
       top_p_volts = top_p_voltage(residue);
       top_n_volts = top_n_voltage(residue);
+      threshold = offset + (kickback != 0.0 ? kickback * vref_share_difference() : 0.0);
       noise = noise_sigma > 0.0 ? noise_sigma * gaussian() : 0.0;
-      comp <= top_n_volts - top_p_volts - offset + noise >= 0.0;
+      comp <= top_n_volts - top_p_volts - threshold + noise >= 0.0;
     end
   end
 

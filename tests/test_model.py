@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from brasar import model_servo
-from brasar.block_runs import BlockRuns, core_capacitor, spice_number
+from brasar.block_runs import BlockRuns, compose, core_capacitor, spice_number
 from brasar.model_servo import LSB, ModelConverter, ModelError
 from brasar.ngspice_log import LogError
 from brasar.servo import dnl, ideal_code, ideal_edge, missing_codes, servo
@@ -28,19 +28,22 @@ def parameters(folder, name="model.params", **changes):
     return path
 
 
-def expected_edge(code, cap_p, cap_n, ctop_p=0.0, ctop_n=0.0, offset=0.0):
+def expected_edge(code, cap_p, cap_n, ctop_p=0.0, ctop_n=0.0, offset=0.0, kickback=0.0):
     """Lower edge of code in volts, by charge balance, input common mode at vref / 2.
 
     Code k is entered at the trial that sets its lowest set bit, where the
     side p plates of k's bits and the side n plates of the other bits are at
     vref. With a = C / (C + C_top) each side's gain:
-      vd (a_p + a_n) / 2 = vref [a_p (P/C_p - 1/2) + a_n (N/C_n - 1/2)] + offset
+      vd (a_p + a_n) / 2 = vref [a_p (P/C_p - 1/2) + a_n (N/C_n - 1/2)] + threshold
+    and the threshold moves with the sides' shares of capacitance on vref:
+      threshold = offset + kickback [(1 - N/C_n) - P/C_p]
     """
     total_p, total_n = sum(cap_p.values()), sum(cap_n.values())
     gain_p, gain_n = total_p / (total_p + ctop_p), total_n / (total_n + ctop_n)
     set_p = sum(cap_p[bit] for bit in range(10) if code >> bit & 1)
     set_n = sum(cap_n[bit] for bit in range(10) if code >> bit & 1)
-    balance = VREF * (gain_p * (set_p / total_p - 0.5) + gain_n * (set_n / total_n - 0.5)) + offset
+    threshold = offset + kickback * ((1 - set_n / total_n) - set_p / total_p)
+    balance = VREF * (gain_p * (set_p / total_p - 0.5) + gain_n * (set_n / total_n - 0.5)) + threshold
     return balance * 2 / (gain_p + gain_n)
 
 
@@ -124,6 +127,28 @@ def test_offset_moves_every_edge_alike(tmp_path):
         assert (edge.volts - ideal_edge(code, LSB)) / LSB == pytest.approx(1e-3 / LSB, abs=0.005), code
 
 
+def test_kickback_is_a_gain_about_midscale(tmp_path):
+    # Trials of 128 and 896 put three quarters of each side on opposite rails,
+    # so a 1 mV kickback moves their edges by 0.75 mV towards midscale, code
+    # 384 by 0.25 mV and the midscale trial not at all.
+    codes = [128, 384, 512, 896]
+    edges = model_edges(tmp_path / "servo", parameters(tmp_path, kickback_mv=1), codes)
+    shifts = {code: (edges[code].volts - ideal_edge(code, LSB)) / LSB for code in codes}
+    expected = {128: 0.75e-3 / LSB, 384: 0.25e-3 / LSB, 512: 0.0, 896: -0.75e-3 / LSB}
+    assert shifts == pytest.approx(expected, abs=0.005)
+
+
+def test_kickback_with_unequal_sides_follows_charge_balance(tmp_path):
+    cap_p, cap_n = ideal_caps(), ideal_caps()
+    cap_p[7], cap_n[9] = 130, 508
+    path = parameters(tmp_path, kickback_mv=-2, offset_mv=0.5, ctop_p_ff=300, cp7_ff=130, cn9_ff=508)
+    codes = [128, 640, 896]
+    edges = model_edges(tmp_path / "servo", path, codes)
+    for code in codes:
+        expected = expected_edge(code, cap_p, cap_n, ctop_p=300, offset=0.5e-3, kickback=-2e-3)
+        assert (edges[code].volts - expected) / LSB == pytest.approx(0, abs=0.005), code
+
+
 def test_same_seed_gives_the_same_codes(tmp_path):
     path = parameters(tmp_path, noise_mv=1)
     inputs = {code: ideal_edge(code, LSB) for code in range(500, 530)}
@@ -185,6 +210,19 @@ def blocks(tmp_path):
 
 def test_block_run_reads_its_value(blocks):
     assert blocks.run("model_block_good", ["offset_mv"]) == {"offset_mv": pytest.approx(1.8)}
+
+
+def test_block_run_takes_a_parameter_over_its_default(blocks):
+    assert blocks.run("model_block_parameter", ["offset_mv"]) == {"offset_mv": pytest.approx(1)}
+    assert blocks.run("model_block_parameter", ["offset_mv"], {"level": -0.25}) == {"offset_mv": pytest.approx(-0.25)}
+
+
+def test_a_parameter_needs_the_deck_to_end_on_end(tmp_path):
+    deck = tmp_path / "open.sp"
+    deck.write_text((CASES / "model_block_parameter.sp").read_text().rsplit(".end\n", 1)[0])
+    assert compose(deck, "h", "n")
+    with pytest.raises(LogError, match="does not end on .end"):
+        compose(deck, "h", "n", {"level": 2})
 
 
 @pytest.mark.parametrize("deck, message", [
