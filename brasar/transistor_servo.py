@@ -23,21 +23,40 @@ from .servo import servo
 ROOT = Path(__file__).resolve().parents[1]
 VREF = 1.5
 LSB = 2 * VREF / 1024
+CONTROLLER = ROOT / "build/rtl/sar_ctrl_cosim.vvp"
 
 
-def deck_text(volts, header, netlist, controller):
-    """The run's deck: models and cells from signoff, the converter, and the steady-state input."""
+def converter_lines(header, netlist, controller):
+    """Models and cells from signoff, the converter with the controller image in the run's folder, and the fixture."""
     top = (ROOT / "benches/brasar_top.spice").read_text()
     top, count = re.subn(r'sim_args=\["[^"]*"\]', f'sim_args=["{controller.name}"]', top)
     if count != 1:
         raise RuntimeError("benches/brasar_top.spice should hold exactly one d_cosim model")
-    return "\n".join([
-        f"* servo iteration at vd = {volts:.9f} V",
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/brasar_core.spice'}",
         top,
         f".include {ROOT / 'benches/fixture.spice'}",
+    ]
+
+
+def link_controller(folder, built=CONTROLLER):
+    """Links the built controller image into folder, where d_cosim looks for it."""
+    built = Path(built)
+    if not built.is_file():
+        raise FileNotFoundError(f"no controller image at {built}: run make rtl first")
+    controller = Path(folder) / built.name
+    controller.unlink(missing_ok=True)
+    controller.symlink_to(built.resolve())
+    return controller
+
+
+def deck_text(volts, header, netlist, controller):
+    """The run's deck: models and cells from signoff, the converter, and the steady-state input."""
+    return "\n".join([
+        f"* servo iteration at vd = {volts:.9f} V",
+        *converter_lines(header, netlist, controller),
         f".include {ROOT / 'benches/agreement_steady.spice'}",
         f".param vd={volts:.12g}",
         ".end",
@@ -59,12 +78,10 @@ def main(argv=None):
         vref = float(os.environ["SIGNOFF_VREF"])
     except KeyError as missing:
         sys.exit(f"transistor_servo runs under signoff, which sets {missing}")
-    controller = folder / "sar_ctrl_cosim.vvp"
-    built = ROOT / "build/rtl/sar_ctrl_cosim.vvp"
-    if not built.is_file():
-        sys.exit(f"no controller image at {built}: run make rtl first")
-    controller.unlink(missing_ok=True)
-    controller.symlink_to(built)
+    try:
+        controller = link_controller(folder)
+    except FileNotFoundError as error:
+        sys.exit(str(error))
 
     runs = []
 
