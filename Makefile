@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch plots clean
+.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch servo-full plots clean
 
 all: rtl layout extracted
 
@@ -119,6 +119,24 @@ mismatch: rtl layout extracted
 model-samples: layout extracted
 	$(CPU_TIME) signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/model-samples
+
+# SERVO OVER EVERY CODE
+# The transistor servo over codes SERVO_FIRST to SERVO_LAST in SERVO_RANGES ngspice runs at
+# once, then the model servo at N = 10 on the same codes (benches/servo.toml, not run by CI).
+# SERVO_RELTOL and SERVO_SAVE are for the study of the simulator's noise near an edge.
+SERVO_FIRST ?= 1
+SERVO_LAST ?= 1023
+SERVO_N ?= 6
+SERVO_CORNER ?= tt
+SERVO_RANGES ?= 8
+SERVO_RELTOL ?=
+SERVO_SAVE ?=
+SERVO_OUT ?= $(BUILD)/servo-full
+
+servo-full: rtl layout extracted
+	$(CPU_TIME) signoff sim benches/servo.toml servo_full --corner $(SERVO_CORNER) \
+	  -D first=$(SERVO_FIRST) -D last=$(SERVO_LAST) -D iterations=$(SERVO_N) -D ranges=$(SERVO_RANGES) \
+	  -D "reltol=$(SERVO_RELTOL)" -D "save=$(SERVO_SAVE)" --out $(SERVO_OUT)
 
 # DATASHEET PLOTS
 # The runs behind the datasheet's curves, then the pictures in doc/ from them.
