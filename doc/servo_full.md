@@ -1,0 +1,63 @@
+# Servo over every code
+
+The servo over every code finds the lower edge of each code on the transistor-level converter, with the controller in the loop, by the damped servo of "A Powerful Extension of Servo-Loop Method for Simulation-based A/D Converter Testing" (Section II), at N = 6 and epsilon 2/3. It then runs the same servo at N = 10 over the same codes on the real-number model, whose parameters come from block runs of the same extracted cells at the same corner, and sets the two side by side. The harness is brasar/servo_full.py, run by `make servo-full` as the command bench servo_full of benches/servo.toml. That configuration includes signoff/brasar.toml and sits outside signoff/, so CI never runs it, while the header, the netlists and the simulator's init are the ones signoff gives every converter bench.
+
+## Harness
+
+Each iteration of the servo splits the codes under test into contiguous ranges of nearly equal size (eight by default) and converts each range in one ngspice run, in a folder of its own (transistors/iterationK/rangeJ) with one thread, all ranges at once. A run is a free-running transient like the function bench. It converts its codes in ascending order, one conversion a frame, with the input stepped at clock 5 of every frame, after that frame's sampling instant, so the next frame tracks the new level. The input comes through the fixture's 1 kΩ sources at a common mode of 0.75 V, and the controller image is linked into each run's folder.
+
+The first two frames of a run convert its first input and are not read. The conversions right after reset start from the reset state instead of from a neighbouring conversion, and the agreement bench takes the third conversion after reset as its steady state, so the first code read is that one.
+
+Every frame that is read has its own measure of the code as valid falls, and the log is read strictly by brasar/ngspice_log.py. A run that exits non-zero, an ngspice error, a missing or garbled measure, a code that is not a whole number from 0 to 1023, or a last valid that does not fall where the last frame ends stops the target with a non-zero exit that names the range, the iteration, its codes and its log.
+
+| output | contents |
+|---|---|
+| command.log | progress of every iteration with its CPU time (the children's, from resource) and wall time, the worst DNL and endpoint INL with their codes, the missing codes, CPU and wall time of the transistor runs, CPU time a code read and a frame simulated, the model's parameters and figures, the comparison, and the total CPU and wall time |
+| edges.csv | every code's edge in LSB from the ideal midscale, whether it is missing, its DNL (every code whose upper edge is in the range) and its endpoint INL over the range |
+| comparison.csv | for every code, both edges, model less transistors, both missing flags, both DNL and both endpoint INL |
+| transistors/, model/ | each range's deck and log; the model's block runs, parameters and Icarus runs |
+
+A missing code has a DNL of -1 and no INL, and the code below it keeps its full width, as on the model. The edge difference is taken only at codes that appeared in both.
+
+## Simulator settings
+
+signoff writes the [spice] init of signoff/brasar.toml (`set xtrtol=7`, with one thread) into a .spiceinit of the output folder and points SPICE_USERINIT_DIR at it, for plain decks and command benches alike. ngspice reads a .spiceinit in its working folder in preference to that one, so the range folders hold none. Each deck prints xtrtol and num_threads from a .control block, and the harness stops unless every run had the xtrtol of signoff's init and one thread. The runs then share the convert and function benches' header, fixture (reltol 1e-4) and time step (2 ns print step, 10 ns largest), and their logs show ngspice's "Override trtol to 7 for xspice 'A' devices", as the function bench's log does.
+
+## Running it
+
+```
+make servo-full SERVO_FIRST=480 SERVO_LAST=544
+```
+
+| variable | default | meaning |
+|---|---|---|
+| SERVO_FIRST, SERVO_LAST | 1, 1023 | codes under test |
+| SERVO_N | 6 | iterations of the transistor servo |
+| SERVO_CORNER | tt | corner, on nominal devices |
+| SERVO_RANGES | 8 | ngspice runs an iteration, all run at once |
+| SERVO_RELTOL | empty | an .option reltol line after the fixture's, for the study of the simulator's noise near an edge |
+| SERVO_SAVE | empty | nodes saved beyond the code read-out, with spaces between them, for the same study |
+| SERVO_OUT | build/servo-full | output folder, emptied first |
+
+SERVO_RANGES sets how many cores the target takes. The bench's ceiling is twelve hours.
+
+## Short run
+
+The figures in this section are from the converter with the comparator, both arrays, the samplers and the drivers extracted from their layouts and the vcm block and the buffers from their schematics, at tt on nominal devices, on a machine shared with other work.
+
+To time the machine, the function bench ran once at tt on commit bee08c2 (`signoff sim signoff/brasar.toml function --corner tt`, load average about 3.7). It took 132.8 s of wall time and 132.4 s of CPU, 122.9 s of it ngspice's analysis, against the 87 s that CI's recorded run took with six runs at once (README, section Sign-off). That is 14.4 s of CPU a simulated microsecond.
+
+The target then ran on commit b90636f over codes 508 to 515 in two ranges at N = 2 (`make servo-full SERVO_FIRST=508 SERVO_LAST=515 SERVO_RANGES=2 SERVO_N=2 SERVO_OUT=build/servo-trial`), with the load average rising from 5.4 to about 10 during the run.
+
+| iteration | runs | CPU (s) | wall (s) |
+|---|---|---|---|
+| 1 | 2 | 267.4 | 140.0 |
+| 2 | 2 | 209.5 | 112.9 |
+
+The transistor runs took 476.9 s of CPU for 24 frames, 16 of them read, which is 19.9 s a frame and 29.8 s a code read, because a range of four codes spends a third of its frames on warm-up. The model's block runs took 12.9 s of CPU and its servo 0.3 s. The whole target took 490.1 s of CPU and 266.1 s of wall time by its own count.
+
+At N = 2 the servo resolves 2/3 LSB only, so the edges of this run test the harness and are not a measurement. Code 512 was reported missing because neither of its two conversions read 512. The integrators start on the ideal edges, and the converter read 511 at 0 V and 513 at exactly +1 LSB. The model at N = 10 put the edge of code 512 at -0.108 LSB, and model less transistors ranged from -0.330 to +0.371 LSB over the codes, within the 2/3 LSB step of the transistor servo.
+
+## Cost of the full range
+
+Codes 1 to 1023 in eight ranges at N = 6 simulate 6 x (1023 + 16) = 6234 frames. At 14.4 to 19.9 s of CPU a frame, as measured above, that is 25 to 34 CPU-hours, or 3 to 4.5 hours of wall time if eight cores are free. Parts of about 450 to 650 codes fit in two hours on eight free cores. Neither the full range nor the trial over codes 480 to 544 has been run, and the options SERVO_RELTOL and SERVO_SAVE have not been exercised on the converter.
