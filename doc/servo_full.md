@@ -45,7 +45,7 @@ SERVO_RANGES sets how many cores the target takes. The bench's ceiling is twelve
 
 The figures in this section are from the converter with the comparator, both arrays, the samplers and the drivers extracted from their layouts and the vcm block and the buffers from their schematics, at tt on nominal devices, on a machine shared with other work.
 
-To time the machine, the function bench ran once at tt on commit bee08c2 (`signoff sim signoff/brasar.toml function --corner tt`, load average about 3.7). It took 132.8 s of wall time and 132.4 s of CPU, 122.9 s of it ngspice's analysis, against the 87 s that CI's recorded run took with six runs at once (README, section Sign-off). That is 14.4 s of CPU a simulated microsecond.
+To time the machine, the function bench ran once at tt on commit bee08c2 (`signoff sim signoff/brasar.toml function --corner tt`, load average about 3.7). It took 132.8 s of wall time and 132.4 s of CPU, 122.9 s of it ngspice's analysis, against the 87 s that CI's recorded run took with six runs at once (the README, section Sign-off). That is 14.4 s of CPU a simulated microsecond.
 
 The target then ran on commit b90636f over codes 508 to 515 in two ranges at N = 2 (`make servo-full SERVO_FIRST=508 SERVO_LAST=515 SERVO_RANGES=2 SERVO_N=2 SERVO_OUT=build/servo-trial`), with the load average rising from 5.4 to about 10 during the run.
 
