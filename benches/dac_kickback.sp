@@ -18,8 +18,9 @@ rref vrefsrc vref 10
 * CLOCK BUFFER
 * Two decisions, the first only to leave the comparator as a previous decision does,
 * because from the operating point its tail starts higher and its kickback is larger.
-* The second comes 81 ns after the top plates are released, so the release's own kick
-* has died away through the drivers.
+* The first decides 5 mV the way the previous trial of each code went, which regenerates
+* quickly. The second comes 32 ns after the top plates are released, so the release's own
+* kick has died away through the drivers.
 vclkgen clkgen 0 pulse(0 {vdd} 5n 1n 1n 37.46n 76.92n)
 rclkgen clkgen clksrc 50
 xbufp1 clkmid clksrc vddbuf vddbuf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,12 +69,15 @@ xap topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd 0 sar_dac_array
 xan topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd 0 sar_dac_array
 
 * TOP PLATES
-* Held apart by the test difference through switches of the top switches' size, then
-* released at 1 ns.
+* Held through switches of the top switches' size, first apart by the previous decision's
+* difference, from 20 ns by the test difference, then released at 50 ns.
+vprevious previous 0 dc 0
 vtest test 0 dc 0
-ecmp holdp 0 vol='0.74 - v(test)/2'
-ecmn holdn 0 vol='0.74 + v(test)/2'
-vtrack track 0 pwl(0 {vdd} 1n {vdd} 1.5n 0)
+vswap swap 0 pwl(0 0 20n 0 21n 1)
+ehold hold 0 vol='v(previous)*(1 - v(swap)) + v(test)*v(swap)'
+ecmp holdp 0 vol='0.74 - v(hold)/2'
+ecmn holdn 0 vol='0.74 + v(hold)/2'
+vtrack track 0 pwl(0 {vdd} 50n {vdd} 50.5n 0)
 xholdp topp track holdp 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xholdn topn track holdn 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -87,21 +91,28 @@ set num_threads=1
 save outp vddbuf
 
 * SEARCHES
-* Six steps over +-1.5 mV about the offset leave a bracket of 0.05 mV for each trial.
-* outp is read 36 ns after the second clock edge, as in the offset search.
+* Trial 896 is searched over +-1.5 mV about the offset in six steps. Its mirror 128 moves
+* the threshold the other way by as much, so its four steps search +-0.5 mV about the
+* mirror image of the first threshold. Each bracket is 0.05 to 0.06 mV wide. outp is read
+* 36 ns after the second clock edge, as in the offset search.
 let thresholds_mv = vector(2)
+let centre = centre_mv*1e-3
+let half_width = 1.5m
+let steps = 6
 let trial_index = 0
-foreach trial 128 896
+foreach trial 896 128
   alter vcode dc = $trial
-  let bottom = centre_mv*1e-3 - 1.5m
-  let top = centre_mv*1e-3 + 1.5m
+  let previous = 5m*($trial - 512)/384
+  alter vprevious dc = $&previous
+  let bottom = centre - half_width
+  let top = centre + half_width
   let low = bottom
   let high = top
   let step = 0
-  while step < 6
+  while step < steps
     let middle = (low + high)/2
     alter vtest dc = $&middle
-    tran 0.2n 119n
+    tran 0.2n 119n 0 2n
     meas tran out find v(outp) at=118n
     let half = mean(v(vddbuf))/2
     if out > half
@@ -123,12 +134,15 @@ foreach trial 128 896
     quit 1
   end
   let thresholds_mv[trial_index] = (low + high)/2*1e3
+  let centre = 2*centre_mv*1e-3 - (low + high)/2
+  let half_width = 0.5m
+  let steps = 4
   let trial_index = trial_index + 1
 end
 
 * The two trials put 0.75 of each side's capacitance on opposite rails.
-let threshold_128_mv = thresholds_mv[0]
-let threshold_896_mv = thresholds_mv[1]
+let threshold_896_mv = thresholds_mv[0]
+let threshold_128_mv = thresholds_mv[1]
 let kickback_mv = (threshold_128_mv - threshold_896_mv)/1.5
 print threshold_128_mv threshold_896_mv kickback_mv
 .endc
