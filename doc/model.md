@@ -8,7 +8,8 @@ The clock reaches the controller through the clock buffer's gate, a latch that i
 
 - Sampling. The top plates and the short open on the same falling edge (clock 1). Each side's top-plate charge is fixed there, with every bottom plate at its input and the top plate at vcm = vref / 2: Q = sum(C_i) (vcm - vin) + C_top vcm.
 - Conversion. A side's top plate is the charge balance of its eleven capacitors (bits 9 to 0 and the dummy) and its own parasitic to vss, V_top = (Q + sum C_i V_i) / (sum C_i + C_top), with each bottom plate at vref (hi), vss (lo) or still at the held input (drivers off).
-- Comparator. At each rising edge of cmp, comp = (top_n - top_p - offset + noise >= 0), with noise a Gaussian of sigma noise_mv drawn for each decision from the model's own seed (`+seed=N`, default 1). A tie keeps the bit, so the ideal model converts exactly to floor(512 + vd / LSB).
+- Comparator. At each rising edge of cmp, comp = (top_n - top_p - threshold + noise >= 0), with noise a Gaussian of sigma noise_mv drawn for each decision from the model's own seed (`+seed=N`, default 1). A tie keeps the bit, so the ideal model converts exactly to floor(512 + vd / LSB).
+- Kickback. The threshold is offset + kickback (share_n - share_p), where a side's share is the part of its capacitance that its drivers hold on vref in the trial (see Kickback against the drivers below). The shares are equal at every midscale trial, so the term is a gain error about midscale.
 - MSB settling. At the MSB decision every bottom plate still lacks exp(-t / msb_tau) of its step from the held input, with t the time from the clock edge that switches the drivers to the rising edge of cmp (38.5 ns at 13 MHz). Later trials are taken as settled.
 
 Without `+params=FILE` the model is ideal. A parameter file holds one `name = value` line for every parameter below, and a missing file, a line of another form, an unknown or repeated name, a missing name or a negative value stops the model with $fatal.
@@ -19,11 +20,12 @@ Without `+params=FILE` the model is ideal. A parameter file holds one `name = va
 | cn9_ff to cn0_ff, cnd_ff | fF | dac_mismatch | side n, likewise |
 | ctop_p_ff, ctop_n_ff | fF | top_plate_load, plus cwire_top_p and cwire_top_n of spice/brasar_core.spice | each top plate's parasitic to vss |
 | offset_mv | mV | comparator_offset_search | input inp - inn at which outp flips, inp on top_n |
+| kickback_mv | mV | dac_kickback | threshold change for each unit of share_n - share_p |
 | noise_mv | mV rms | comparator_noise | an estimate from .noise, because the devices are silent in a transient |
 | msb_tau_ns | ns | dac_settling | time constant of the MSB bottom plate's rising step |
 | vref_v | V | SIGNOFF_VREF | reference |
 
-The model leaves out charge injection of the top-plate switches, the comparator's kickback and its memory of the last decision, the samplers' tracking error, reference droop and any settling after the MSB trial. Its midscale edge agrees with the transistors' within 0.08 LSB at tt (see Agreement below).
+The model leaves out charge injection of the top-plate switches, the comparator's memory of the last decision, the part of its kickback that does not scale with the shares, the samplers' tracking error, reference droop and any settling after the MSB trial. Its midscale edge agrees with the transistors' within 0.08 LSB at tt (see Agreement below).
 
 ## Block runs
 
@@ -32,10 +34,24 @@ The model bench (`python3 -m brasar.model_bench`, bench model of signoff/brasar.
 - dac_mismatch reads every bit of both arrays in one .ac run, so one sample draws both sides independently.
 - top_plate_load drives both top plates in antiphase at 1 MHz, as the DAC moves them, with each side's bottom plates following its top plate. The bit capacitances then carry no current, and each source reads the array's top-plate wiring, the junctions of the vcm switches and of the short, twice the coupling between the plates and the extracted comparator's input with its clock low (precharge, as at sampling and before each decision). The core's 5 fF estimate of the wire to the comparator is added from spice/brasar_core.spice, because the core is not a cell of its own.
 - comparator_offset_search finds the extracted comparator's threshold in twelve steps over ±40 mV (a 0.02 mV bracket). Each step is a 152 ns transient from the operating point with the input source altered, and the second of its two decisions is read (see the note "Offset search read low from the operating point").
+- dac_kickback searches the extracted comparator's threshold on both extracted arrays and drivers, with the top plates floating and the drivers holding the trial of code 896 and then that of its mirror 128, where three quarters of each side's capacitance sit on opposite rails. kickback_mv is the difference of the two thresholds over 1.5. Each search steps a transient of two decisions, the first only to leave the comparator as a previous decision does, and centres on offset_mv, so trial 896 takes six steps over ±1.5 mV and trial 128 four steps over ±0.5 mV about the mirror image of the first threshold.
 - comparator_noise is the project's noise bench. Its transient now has a 40 ps largest step, which moved noise_mv by at most 0.05 % (0.11618 to 0.11623 mV at ss_cold, unchanged at tt and ff_hot) and cut its CPU time from about 19 s to 3 to 5 s.
 - dac_settling is the project's MSB settling bench.
 
 Every deck of one sample runs with the same seed, so the draws of the comparator and of the arrays come from one random sequence, applied to different devices.
+
+## Kickback against the drivers
+
+The transistors' edges of codes 128 and 896 lie about a quarter of an LSB nearer midscale than the ideal ones at tt, a gain of about +0.07 %, which the model lacked. We traced it on the converter (extracted leaves, vcm and buffers schematic, tt, commit bee08c2) with an exploratory deck, not kept in the project, that probed the top plates through three steady conversions at the ideal edges of 128, 512 and 896. The top switches' injection leaves 0.13 mV of difference on the sampled plates at ±75 % of full scale, and the difference of the top plates just before each comparator edge is within 0.2 mV of the ideal one. When the comparator's clock rises, the tail's turn-on pulls both top plates down by 7 to 15 mV. The plates float, so the kick reaches the bottom plates through the arrays, and each side's drivers pull them back. A plate on vref returns through its driver's pfet and one on vss through its nfet, which are not equally strong for their units, so the two top plates recover at different rates unless their sides hold the same share of capacitance on vref. In the MSB trial the shares are equal. In the bit-7 trials of 128 and 896 they differ by three quarters, and the difference of the top plates swung by +0.8 mV (896) and -2.1 mV (128) in the first nanosecond of the decision, against -0.6 mV at midscale.
+
+The comparator integrates that swing, so its threshold moves with the difference of the shares. The dac_kickback block run measures it with the extracted comparator on both extracted arrays and drivers. In an earlier form of it, with ten steps over ±4 mV at each trial, the thresholds of trials 128, 512 and 896 on nominal devices lay on one line within 0.05 mV at tt and ss_cold and within 0.14 mV at ff_hot, so a single slope, kickback_mv, holds the effect. The comparator's memory of its last decision, measured with another exploratory deck by a first decision of either sign before the searched one on floating plates, moved its threshold by 0.06 mV at tt, ten times less, and stays out of the model.
+
+| run of dac_kickback, nominal devices | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kickback_mv, first decision from the operating point | 1.104 | 0.958 | 0.875 |
+| kickback_mv, after a previous decision, as the block run takes it | 0.906 | 0.802 | 0.719 |
+
+From the operating point the comparator's tail starts higher than after a decision and kicks harder, so the block run spends a first, quick decision on putting the comparator in the state that it has in a conversion. The first row is from a form of the block run that lacked it (seven steps over ±2 mV at each trial), the second from the block run of commit 908e1fe with its centre set to -0.06 mV (`signoff sim` at three corners, nominal devices). At tt, kickback_mv of 0.9 mV moves the edges of 128 and 896 by 0.23 LSB toward midscale.
 
 ## Servo
 
