@@ -16,7 +16,7 @@ $(BUILD)/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
 # LEAF LAYOUTS
 # Each script takes seconds at most, so every GDS is always written afresh.
-LAYOUT_CELLS := sar_comparator sar_dac_array sar_sampler sar_dac_driver
+LAYOUT_CELLS := sar_comparator sar_dac_array sar_sampler sar_dac_driver sar_buffers
 
 layout: $(LAYOUT_CELLS:%=layout-%)
 
@@ -27,7 +27,7 @@ layout-%:
 # The converter benches simulate each drawn MOS leaf from Magic's netlist with the parallel
 # fingers of each device merged into one instance, which signoff matches to the schematic.
 # The sampler's and the drivers' own benches load them with the extracted array.
-MERGED_CELLS := sar_sampler sar_dac_driver
+MERGED_CELLS := sar_sampler sar_dac_driver sar_buffers
 
 extracted: $(MERGED_CELLS:%=extracted-%) $(BUILD)/extracted/sar_dac_array.spice
 
@@ -44,6 +44,7 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/sar_comparator_layout.png
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_sampler.gds doc/sar_sampler_layout.png 1000
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_dac_driver.gds doc/sar_dac_driver_layout.png 1000
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_buffers.gds doc/sar_buffers_layout.png 400
 	$(KLAYOUT_PYTHON) layout/plot_dac_array.py $(BUILD)/layout/sar_dac_array.gds doc/sar_dac_array_layout.png
 
 # TESTS AND SIGN-OFF
