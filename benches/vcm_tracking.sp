@@ -22,11 +22,45 @@ rpdn pdn_src pdn 50
 * DEVICE UNDER TEST
 xdut top_p top_n vcm top_en shrt_en vcm_en vcm_enb pdn vref vdd vss sar_vcm
 
-* TOP-PLATE ARRAYS
-xarray_p top_p vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1024 mult=1024
-xarray_n top_n vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1024 mult=1024
+* TOP-PLATE LOAD
+* Both arrays as drawn and the comparator's inputs. The divider drives the top plates only while
+* the converter tracks, when the drivers are off and the samplers hold every bottom plate at the
+* input through its 1 kohm source, so the bench holds them the same way, at the input common
+* mode. The comparator waits with its clock low and its latch released. The loads have their
+* own supplies so that the currents below are the block's alone.
+vvdd_load vdd_load 0 {vdd}
+vvref_load vref_load 0 {vref}
+vinp inp_src 0 0.75
+vinn inn_src 0 0.75
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+vtrk trk_src 0 {vdd}
+vtrkb trkb_src 0 0
+rtrk trk_src trk 50
+rtrkb trkb_src trkb 50
+vclk cmp_clk_src 0 0
+vrst cmp_rst_src 0 0
+rclk cmp_clk_src cmp_clk 50
+rrst cmp_rst_src cmp_rst 50
+
+xsampler_p inp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd trk trkb vdd_load vss sar_sampler
+xarray_p top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd vss sar_dac_array
+xdriver_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd
++ vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load
++ vss vss vss vss vss vss vss vss vss vss vss
++ vref_load vss sar_dac_driver
+
+xsampler_n inn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd trk trkb vdd_load vss sar_sampler
+xarray_n top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd vss sar_dac_array
+xdriver_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd
++ vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load
++ vss vss vss vss vss vss vss vss vss vss vss
++ vref_load vss sar_dac_driver
+
+xcomparator top_n top_p cmp_clk cmp_rst comp comp_b vdd_load vss sar_comparator
 
 .control
+set num_threads=1
 save top_p top_n vcm i(vvref) i(vvdd)
 tran 0.1n 1000n
 meas tran idle_vref avg i(vvref) from=20n to=95n
