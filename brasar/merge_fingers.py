@@ -4,8 +4,8 @@ Magic writes every finger of a drawn MOS as its own instance, and each instance 
 converter benches about as much as a whole device. Fingers that share gate, body, model, W and L
 and join the same two diffusion nets (in either order) are one device, so they become one
 instance with m and mult equal to their count, as the schematics write them. The kit's mismatch
-then scales as 1/sqrt(mult), as it does for the schematic. Every other element, the MIM units
-and every extracted capacitance among them, is kept as it was written.
+then scales as 1/sqrt(mult), as it does for the schematic. Every other element, the MIM units,
+the poly resistors and every extracted capacitance among them, is kept as it was written.
 """
 
 import argparse
@@ -18,6 +18,7 @@ from brasar.netlist import NetlistError, one_subckt
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 MIM_MODEL = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
+RESISTOR_MODEL = re.compile(r"^sky130_fd_pr__res_x?high_po(_\d+p\d+)?$")
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 TERMINAL_PAIRS = (("ad", "as"), ("pd", "ps"))
@@ -46,11 +47,19 @@ def parse_mos(fields, where):
 
 
 def check_other(fields, where):
-    """A MIM unit (two nets and its model) or a two-terminal C or R with a value."""
+    """A MIM unit (two nets and its model), a poly resistor (two nets, body and model, then
+    numbers only) or a two-terminal C or R with a value."""
     letter = fields[0][0].lower()
     if letter == "x":
         plain = [field for field in fields[1:] if "=" not in field]
         if len(plain) == 3 and MIM_MODEL.match(plain[2]):
+            return
+        if len(plain) == 4 and RESISTOR_MODEL.match(plain[3]) and fields[1:5] == plain:
+            for item in fields[5:]:
+                match = PARAMETER.match(item)
+                if not match:
+                    raise NetlistError(f"{where}: cannot read '{item}'")
+                number(match.group(2), where)
             return
     elif letter in "cr" and len(fields) == 4:
         number(fields[3].rstrip("fF"), where)

@@ -56,6 +56,20 @@ def test_fingers_in_either_order_give_the_same_device():
     assert parameters(devices(second)["X1"])["m"] == "3"
 
 
+def test_resistors_are_kept_as_written():
+    text = (".subckt a vref vcm vss_sw vss g\n"
+            "X0 vref g vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.6 as=1.6 pd=8.4 ps=8.4\n"
+            "X1 vref vcm vss sky130_fd_pr__res_high_po_1p41 l=16.9\n"
+            "X2 vcm g vref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.6 as=1.6 pd=8.4 ps=8.4\n"
+            "X3 vcm vss_sw vss sky130_fd_pr__res_high_po w=1.41 l=16.9\n"
+            ".ends a\n")
+    merged, fingers, count = merge(text)
+    assert (fingers, count) == (2, 1)
+    assert "X1 vref vcm vss sky130_fd_pr__res_high_po_1p41 l=16.9" in merged
+    assert "X3 vcm vss_sw vss sky130_fd_pr__res_high_po w=1.41 l=16.9" in merged
+    assert parameters(devices(merged)["X0"])["m"] == "2"
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "exactly one"),
     (".subckt a x y\nX0 x y sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends a\n", "cannot read"),
@@ -63,6 +77,9 @@ def test_fingers_in_either_order_give_the_same_device():
     (".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1e l=0.15\n.ends a\n", "not a number"),
     (".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n.ends a\n", "m or mult"),
     (".subckt a d g s b\nQ0 d g s npn\n.ends a\n", "cannot read"),
+    (".subckt a p n b\nX0 p n sky130_fd_pr__res_high_po_1p41 l=16.9\n.ends a\n", "cannot read"),
+    (".subckt a p n b\nX0 p n b sky130_fd_pr__res_high_po_1p41 l=16.9u\n.ends a\n", "not a number"),
+    (".subckt a p n b\nX0 p n b sky130_fd_pr__res_high_po_1p41 l=16.9 mult\n.ends a\n", "cannot read"),
     (".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "exactly one"),
 ])
 def test_netlists_it_cannot_read_fail(text, message):
