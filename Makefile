@@ -16,7 +16,7 @@ $(BUILD)/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
 # LEAF LAYOUTS
 # Each script takes seconds at most, so every GDS is always written afresh.
-LAYOUT_CELLS := sar_comparator sar_dac_array sar_sampler sar_dac_driver
+LAYOUT_CELLS := sar_comparator sar_dac_array sar_sampler sar_dac_driver sar_vcm
 
 layout: $(LAYOUT_CELLS:%=layout-%)
 
@@ -27,9 +27,9 @@ layout-%:
 # The converter benches simulate each drawn MOS leaf from Magic's netlist with the parallel
 # fingers of each device merged into one instance, which signoff matches to the schematic.
 # The sampler's and the drivers' own benches load them with the extracted array.
-MERGED_CELLS := sar_sampler sar_dac_driver
+MERGED_CELLS := sar_sampler sar_dac_driver sar_vcm
 
-extracted: $(MERGED_CELLS:%=extracted-%) $(BUILD)/extracted/sar_dac_array.spice
+extracted: $(MERGED_CELLS:%=extracted-%) $(BUILD)/extracted/sar_dac_array.spice $(BUILD)/extracted/sar_comparator.spice
 
 extracted-%: layout-%
 	signoff extract signoff/$*.toml $*
@@ -38,12 +38,17 @@ extracted-%: layout-%
 $(BUILD)/extracted/sar_dac_array.spice: layout-sar_dac_array
 	signoff extract signoff/sar_dac_array.toml sar_dac_array
 
+# The vcm block's own bench loads the top plates with the comparator's inputs.
+$(BUILD)/extracted/sar_comparator.spice: layout-sar_comparator
+	signoff extract signoff/sar_comparator.toml sar_comparator
+
 # The pictures in doc/ are committed; remake them after a layout change.
 # The array's picture colours each unit by its bit.
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/sar_comparator_layout.png
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_sampler.gds doc/sar_sampler_layout.png 1000
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_dac_driver.gds doc/sar_dac_driver_layout.png 1000
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_vcm.gds doc/sar_vcm_layout.png
 	$(KLAYOUT_PYTHON) layout/plot_dac_array.py $(BUILD)/layout/sar_dac_array.gds doc/sar_dac_array_layout.png
 
 # TESTS AND SIGN-OFF

@@ -15,7 +15,6 @@ xdiv_on_p vref_sw vcm_enb vref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=
 xdiv_hi vref_sw vcm vss sky130_fd_pr__res_high_po w=1.41 l=16.9
 xdiv_lo vcm vss_sw vss sky130_fd_pr__res_high_po w=1.41 l=16.9
 xdiv_on_n vss_sw vcm_en vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; centres vcm on vref / 2 against xdiv_on_p
-cw_vcm vcm vss 20f ; wire to both arrays, estimate
 
 * POWER-DOWN PULL-DOWNS
 xpd_vcm vcm pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
