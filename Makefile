@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch servo-full plots clean
+.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch agreement servo-full plots clean
 
 all: rtl layout extracted
 
@@ -56,11 +56,14 @@ layout-plot: layout
 test: rtl
 	$(PYTHON) -m pytest -q
 
+# Every core runs a bench, since the flow's two threads and the Icarus runs are short.
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff: rtl layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -v -j 6 || status=1; \
+	  signoff run $$config -v -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
@@ -125,6 +128,11 @@ mismatch: rtl layout extracted
 model-samples: layout extracted
 	$(CPU_TIME) signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot \
 	  -j $(SWEEP_JOBS) --out $(BUILD)/model-samples
+
+# The agreement bench at codes 128 and 896, where the model's gain is tried (benches/agreement.toml).
+agreement: rtl layout extracted
+	$(CPU_TIME) signoff sim benches/agreement.toml agreement_128 agreement_896 --corner tt,ss_cold,ff_hot \
+	  -j $(SWEEP_JOBS) --out $(BUILD)/agreement
 
 # SERVO OVER EVERY CODE
 # The transistor servo over codes SERVO_FIRST to SERVO_LAST in SERVO_RANGES ngspice runs at

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, and cases 32 to 36 were met while the array was drawn and the leaves were loaded by it. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, and cases 37 to 45 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,48 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - minor
      - Bit 0 and the dummy are one point-symmetric pair at the two ends of the shared columns, so bit 0's sheet leaves with no line under another. A single unit's place sets only its own gradient error, about 0.0005 LSB for a gradient of 0.1 % across 100 um at its 54 um from the centre. Every bit from 9 down to 1 stays in pairs about the centre.
      - placement checks in layout/sar_dac_array.py; row dac_midscale_dnl
+   * - 37
+     - The servo over every code at N = 6 is about 6,200 frames. At the 12.5 s of CPU a simulated microsecond of a loaded machine that is 21 CPU-hours, 2.7 hours on eight cores, which does not fit beside other work in one session. On the machine of the last sessions a frame of the drawn converter took 30 s of CPU with eight runs at once, so the full run is nearer seven hours there.
+     - serious
+     - make servo-full runs the servo as a job of its own outside CI, in eight contiguous ranges of codes an iteration, one ngspice run a range, with make variables for the first and last code so that it can run in parts. Each iteration prints its CPU and wall time. Its trial over codes 480 to 544 and the projection for every code are recorded, and the full run stays pending.
+     - make servo-full and tests/test_servo_full.py; the Servo over every code note; signoff/pending (servo_full_scale)
+   * - 38
+     - res_high_po exists only at widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the divider's 1 um resistors cannot be drawn. At 1.41 x 18.07 um, as resistive as before, vcm_tracking read 42.3 ns at ff_rc_high once the top plates were loaded by both drawn arrays with their bottom plates held through the samplers, as in tracking, against 38.9 ns into two lumps of capacitance.
+     - serious
+     - Resistors of 1.41 x 16.9 um, which match better than 0.69 um and take a quarter of the area of 2.85 um. The vcm time constant is 39.75 ns at ff_rc_high on the drawn block, and the divider's current over a conversion rose from 18.5 to 19.7 uA at tt.
+     - vcm_tracking, the row of signoff/sar_vcm.toml at three corners on the drawn arrays, samplers, drivers and comparator; make crossings; failure note "vcm time constant over its limit on the drawn arrays"
+   * - 39
+     - The transistors' edges of codes 128 and 896 lie about 0.25 LSB nearer midscale than the model's at tt, model less transistors -0.35 and +0.24 LSB, and -0.52 LSB at code 128 at ff_hot, while midscale agrees.
+     - minor
+     - The cause is the comparator's kickback on the floating top plates, which each side's drivers pull back through pfets for the plates on vref and nfets for those on vss, at different rates. The threshold moves with the difference of the two sides' shares of capacitance on vref, a gain about midscale. The model takes the slope, kickback_mv, from the block run dac_kickback at each corner and sample.
+     - model bench (kickback_mv in every run); make agreement at codes 128 and 896 before and after, in the Real-number model note; the servo over every code
+   * - 40
+     - The simulator near an edge. A conversion a few tenths of an LSB from an edge depends on step control at reltol 1e-4, while the servo at N = 6 resolves 0.13 LSB and converts exactly there, so the full run's edges could carry the simulator's noise.
+     - serious
+     - The edges of codes 972 and 973 at tt were measured by the servo at N = 6 and 8, at reltol 1e-4 and 3e-5, with and without three more saved nodes. All 112 conversions gave the same codes in every run of their N, so the full run keeps the fixture's reltol of 1e-4, since 3e-5 cost 30 % more CPU for no change. The ss_cold case at 0.80 V common mode that raised the question was not rerun.
+     - make servo-full with SERVO_RELTOL and SERVO_SAVE; the Servo over every code note
+   * - 41
+     - Planted fault vcm_pulldown_drain once the vcm block was drawn. The converter simulates the drawn block's extraction, so a slip in the schematic alone no longer reaches any bench, and signoff refuses the extraction as one of another schematic.
+     - minor
+     - The slip is planted in the schematic and in the drawing alike (the vcm pull-down's drain on a net vcm_pd), so the layout still matches, and its build remakes the merged extraction. It leaves vcm undriven asleep, and entry_asleep_float reads 1338 ns at tt.
+     - [[fault]] of signoff/brasar.toml, row entry_asleep_float at three corners
+   * - 42
+     - First drawing of the vcm block. The mcons of the resistor heads fell off the 5 nm grid, and a 0.05 um notch of met1 stood where the side bars met the tap straps.
+     - minor
+     - The heads' met1 is placed so the cut centres land on the grid, and the bars run over the whole height of both straps.
+     - drc of signoff/sar_vcm.toml (KLayout and Magic); failure note "vcm layout's first DRC"
+   * - 43
+     - First drawing of the buffers. The step where each gate widens from 0.15 to 0.2 um under the two widest pfets left a poly notch (poly.2), and a met1 jumper from the nand that drives clk_gb crossed its own gate_on contact, so LVS found clk_gb and gate_on as one net.
+     - minor
+     - Each gate widens from its pad's centre, and clk_gb runs on a track over the pfets, with jumpers kept for inverter chains.
+     - drc and lvs of signoff/sar_buffers.toml; failure notes on the buffer row's poly notch and its clock jumper short
+   * - 44
+     - Cost of the drawn buffers. Their merged extraction keeps the schematic's 198 devices but adds 733 capacitors, 434 of them between signal nets, and a convert run at +90 % and tt took about 20 % longer than with the buffers' schematic, with the same codes.
+     - minor
+     - The extraction is kept whole, since cost is never cut by dropping parasitics. The convert bench's ngspice time in CI is recorded against its ceiling in the README.
+     - CPU time of the converter benches in CI's run, README section Sign-off
+   * - 45
+     - The kickback block run from the operating point. A single decision from the operating point reads a kickback slope about a fifth larger (1.10 against 0.92 mV at tt), because the comparator's tail starts higher there than after a decision and kicks harder.
+     - minor
+     - Each step of the search makes a first, quick decision 5 mV the way of the trial's previous bit, and the searched decision comes one clock later on plates released 32 ns before it.
+     - benches/dac_kickback.sp; Real-number model note, section Kickback against the drivers

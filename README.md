@@ -31,9 +31,9 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 | DAC array | spice/sar_dac_array.spice, layout/sar_dac_array.py | one side: 1024 units of cap_mim_m3_1 (1.5 x 1.5 um), bits 9 to 0 and a dummy, point-symmetric inside a ring of dummies |
 | DAC driver | spice/sar_dac_driver.spice, layout/sar_dac_driver.py | split-gate inverter a bit, pfet on the vref well, nfet to vss |
 | sampler | spice/sar_sampler.spice, layout/sar_sampler.py | low-threshold transmission gate a bit, scaled with the bit |
-| common mode | spice/sar_vcm.spice | top-plate switches, short, switched res_high_po divider, power-down pull-downs |
+| common mode | spice/sar_vcm.spice, layout/sar_vcm.py | top-plate switches, short, switched res_high_po divider of 1.41 x 16.9 um resistors, power-down pull-downs, top_p and top_n devices mirrored |
 | comparator | spice/sar_comparator.spice, layout/sar_comparator.py | StrongARM latch with an SR latch that has a reset input |
-| buffers | spice/sar_buffers.spice | gated clock buffer and the inverters between the controller and the switches |
+| buffers | spice/sar_buffers.spice, layout/sar_buffers.py | gated clock buffer and the inverters between the controller and the switches, in one row |
 | core | spice/brasar_core.spice | both sides and the blocks above, with estimated loads for the wires between leaves from a floorplan |
 | controller | rtl/sar_ctrl.sv | 13-clock frame, power-down as a state entered through one clock of tracking, glitch-free dual-edge switch controls |
 
@@ -93,7 +93,7 @@ The block benches and their figures are in the Block benches note, the block ben
 
 ## Layout
 
-Four leaves are drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The vcm block and the buffers are still schematics with estimated wire loads. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit e695838.
+Every leaf is drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The wires between the leaves are not drawn. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit CI_COMMIT.
 
 | cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
 |---|---|---|---|---|---|
@@ -101,6 +101,8 @@ Four leaves are drawn, each by one short klayout.db script in layout/ that share
 | sar_dac_array | 102.3 x 120.75 | 12353 | 1192.4 | every bit in units point-symmetric about the centre, bits 9 to 6 in whole columns, inside a ring of dummies | dac_midscale_dnl, capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, within ±0.25 LSB |
 | sar_sampler | 43.55 x 7.25 | 316 | 93.1 | the unit gate of bit 5 repeated for the upper bits, every finger wired alike | sampler_tracking, tracking time constant into the extracted arrays and drivers at most 10 ns |
 | sar_dac_driver | 27.60 x 7.02 | 194 | 43.7 | every pull-up and pull-down wider than the minimum built of equal 0.75 um fingers, so each bit has the same time constant | dac_settling, MSB plate time constant into the extracted array at most 4 ns |
+| sar_vcm | 17.65 x 40.13 | 708 | 73.8 | the pull-downs, top switches and the short in halves mirrored about the centre with top_p and top_n exchanged, the two divider resistors side by side on the centre line | vcm_tracking, vcm time constant into both extracted arrays, with their samplers, drivers and the comparator, at most 40 ns |
+| sar_buffers | 146.76 x 7.55 | 1108 | 267.4 | none; one row of gates, the drivers' gates of side p, the common mode, the comparator, the clock gate, the samplers and side n's drivers' gates mirrored | clock_gate, rising edges of clk_g while the clock is gated, 0 |
 
 ![sar_dac_array layout](doc/sar_dac_array_layout.png)
 
@@ -112,7 +114,15 @@ The array's units are coloured by bit. Bits 9 to 6 fill whole columns in pairs o
 
 ![sar_dac_driver layout](doc/sar_dac_driver_layout.png)
 
-The converter benches simulate the comparator and both arrays from Magic's netlists, each array with one instance a unit and so one mismatch draw a unit. The samplers and the drivers are simulated from Magic's netlists with the parallel fingers of each device merged back into one instance with m and mult equal to their count (brasar/merge_fingers.py, `make extracted`), with every extracted capacitance kept. signoff matches the merged netlists to the schematics. Merging keeps the converter at 339 MOS instances, the count of the schematics. The core's loads for the wires between leaves are estimates from a floorplan at about 0.2 fF/um, written beside each load in spice/brasar_core.spice, with equal loads on top_p and top_n.
+![sar_vcm layout](doc/sar_vcm_layout.png)
+
+The vcm block's switch row sits against the comparator's inputs, with the top_p and top_n devices mirrored so that both top plates see the same diffusion, gate overlap and coupling to the clocked gates (0.586 fF to shrt_en and 0.509 fF to top_en each, from the extracted netlist). The divider's resistors are res_high_po at the kit width of 1.41 um and 16.9 um long, where the schematic had 1 um, which the kit cannot draw. On the drawn arrays, with their bottom plates held through the samplers as in tracking, resistors as resistive as before gave a vcm time constant of 42.3 ns at ff_rc_high, so they were shortened (the failure note "vcm time constant over its limit on the drawn arrays").
+
+![sar_buffers layout](doc/sar_buffers_layout.png)
+
+The buffers are one row of gates between vdd and vss rails on strapped tap strips, inputs leaving in met2 at the bottom edge and outputs at the top. Every device has the schematic's width and length, and the clock gate sits in the middle of the row with its clk input on one short met1 track.
+
+The converter benches simulate the comparator and both arrays from Magic's netlists, each array with one instance a unit and so one mismatch draw a unit. The samplers, the drivers, the vcm block and the buffers are simulated from Magic's netlists with the parallel fingers of each device merged back into one instance with m and mult equal to their count (brasar/merge_fingers.py, `make extracted`), with every extracted capacitance kept. signoff matches the merged netlists to the schematics. Merging keeps the converter at 339 MOS instances, the count of the schematics. The core's loads for the wires between leaves are estimates from a floorplan at about 0.2 fF/um, written beside each load in spice/brasar_core.spice, with equal loads on top_p and top_n.
 
 ## Controller layout
 
@@ -132,7 +142,7 @@ converts the four DC inputs (-90, -30, +30 and +90 % of full scale) at the typic
 make check
 ```
 
-It builds the controller, the layout of every drawn leaf and the merged netlists of the sampler and the drivers, runs the Python and Icarus tests with pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+It builds the controller, the layout of every leaf and the merged netlists of the sampler, the drivers, the vcm block and the buffers, runs the Python and Icarus tests with pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 Longer runs, none of them in CI, are make targets whose results are recorded in doc/:
 
@@ -146,12 +156,14 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 | make model-samples | the model bench with the rows' 30 seeds at each corner, as CI draws them | Real-number model note |
 | make logic | the self-checking bench on the ideal model in Icarus (about 4 s) | Results above |
 | make flow | the controller through the OpenROAD flow, once, into build/sim/flow | Controller flow note |
+| make agreement | the agreement bench at codes 128 and 896 at tt, ss_cold and ff_hot (benches/agreement.toml) | Real-number model note |
+| make servo-full | the servo at N = 6 over codes SERVO_FIRST to SERVO_LAST (1 to 1023) at tt on the extracted converter in SERVO_RANGES (8) ngspice runs at once, then the model's servo at N = 10 over the same codes (benches/servo.toml) | Servo over every code note |
 | make plots | the runs behind the datasheet's curves, then its pictures in doc/ (needs matplotlib: pip install -e '.[plots]') | brasar datasheet |
 | make layout-plot | the pictures of the drawn leaves | doc/*_layout.png |
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each drawn leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml and sar_dac_driver.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet, and the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note).
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet, and the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note).
 
 A whole .ci/run took 1022 s of wall time and 4940 s of CPU on a clean clone of commit e695838 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the convert runs took 85 to 126 s against their 180 s ceiling, function 87 s, power 77 s, overrange 62 s, entry 33 to 36 s, powerdown 33 s, and the transistor servo 189 to 200 s a corner over its six runs. A model run took about 21 s of CPU (1135 s for the block runs and 790 s for the servo's Icarus runs over its 91 runs), the flow 118 s of wall time and 156 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 101 s. Each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took under a minute.
 

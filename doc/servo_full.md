@@ -58,6 +58,25 @@ The transistor runs took 476.9 s of CPU for 24 frames, 16 of them read, which is
 
 At N = 2 the servo resolves 2/3 LSB only, so the edges of this run test the harness and are not a measurement. Code 512 was reported missing because neither of its two conversions read 512. The integrators start on the ideal edges, and the converter read 511 at 0 V and 513 at exactly +1 LSB. The model at N = 10 put the edge of code 512 at -0.108 LSB, and model less transistors ranged from -0.330 to +0.371 LSB over the codes, within the 2/3 LSB step of the transistor servo.
 
+## Simulator noise near an edge
+
+A conversion within a few tenths of an LSB of an edge can depend on the simulator's step control, and the servo converts exactly there. We measured it before the trial on the converter with every leaf extracted, at tt on nominal devices, commit 6be1ab4: the edges of codes 972 and 973, in one range, by the servo at N = 6 and N = 8, at the fixture's reltol of 1e-4 and at 3e-5, and with the code read-out alone saved or with top_p, top_n and cmp_clk saved as well. The eight runs went at once, one a core (build/noise/run.sh, which calls `signoff sim benches/servo.toml servo_full --corner tt -D first=972 -D last=973 -D ranges=1` with the iterations, reltol and save list of each run).
+
+| N | reltol | saved | edge 972 (LSB) | edge 973 (LSB) | CPU a frame (s) | CPU of the transistor runs (s) |
+|---|---|---|---|---|---|---|
+| 6 | 1e-4 | code read-out | 459.584 | 460.584 | 35.1 | 842 |
+| 6 | 1e-4 | and three nodes | 459.584 | 460.584 | 33.5 | 803 |
+| 6 | 3e-5 | code read-out | 459.584 | 460.584 | 45.0 | 1081 |
+| 6 | 3e-5 | and three nodes | 459.584 | 460.584 | 46.0 | 1104 |
+| 8 | 1e-4 | code read-out | 459.614 | 460.614 | 33.1 | 1058 |
+| 8 | 1e-4 | and three nodes | 459.614 | 460.614 | 34.2 | 1094 |
+| 8 | 3e-5 | code read-out | 459.614 | 460.614 | 43.1 | 1378 |
+| 8 | 3e-5 | and three nodes | 459.614 | 460.614 | 42.7 | 1367 |
+
+Every one of the 112 conversions gave the same code in all four runs of its N, iteration by iteration, although the last iterations at N = 8 put the input within 0.06 LSB of the edge. The spread is therefore below what the servo resolves here, and reltol 3e-5 only cost 30 % more CPU. The full run keeps the fixture's reltol of 1e-4 and saves the code read-out alone. This holds for these two codes at tt, with the input common mode at 0.75 V. The case that raised the question, a first code at ss_cold with the input common mode at 0.80 V that changed when three more nodes were saved, was not rerun here.
+
+Both edges lie 0.39 to 0.42 LSB below their ideal places at 460 and 461 LSB from midscale. The comparator's kickback against the drivers accounts for about 0.28 LSB of that at these trials (the Real-number model note).
+
 ## Cost of the full range
 
 Codes 1 to 1023 in eight ranges at N = 6 simulate 6 x (1023 + 16) = 6234 frames. At 14.4 to 19.9 s of CPU a frame, as measured above, that is 25 to 34 CPU-hours, or 3 to 4.5 hours of wall time if eight cores are free. Parts of about 450 to 650 codes fit in two hours on eight free cores. Neither the full range nor the trial over codes 480 to 544 has been run, and the options SERVO_RELTOL and SERVO_SAVE have not been exercised on the converter.
