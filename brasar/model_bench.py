@@ -16,14 +16,15 @@ from .ngspice_log import LogError
 from .servo import CODES, missing_codes
 
 
-def signoff_environment():
+def signoff_environment(bench="the model bench"):
+    """(folder, header, netlist, vref, seed) of the run that signoff gives a command bench."""
     try:
         # The seed is empty on nominal devices, whose header draws with seed 1.
         seed = int(os.environ["SIGNOFF_SEED"] or 1)
-        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 float(os.environ["SIGNOFF_VREF"]), seed)
     except KeyError as missing:
-        sys.exit(f"the model bench runs under signoff, which sets {missing}")
+        sys.exit(f"{bench} runs under signoff, which sets {missing}")
 
 
 def block_parameters(folder, header, netlist, vref):

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import model_servo
-from .model_bench import block_parameters
+from .model_bench import block_parameters, signoff_environment
 from .ngspice_log import LogError, read_file
 from .servo import CODES, dnl, endpoint_inl, missing_codes, servo, worst
 from .transistor_servo import CONTROLLER, LSB, ROOT, converter_lines, link_controller
@@ -322,13 +322,7 @@ def main(argv=None):
     if not 1 <= arguments.first < arguments.last <= CODES - 1:
         sys.exit(f"the codes under test lie from 1 to {CODES - 1}, at least two of them, first to last")
 
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except KeyError as missing:
-        sys.exit(f"servo_full runs under signoff, which sets {missing}")
+    folder, header, netlist, vref, _ = signoff_environment("servo_full")
     codes = range(arguments.first, arguments.last + 1)
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -9,14 +9,13 @@ compared.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from . import model_servo
-from .model_bench import block_parameters
+from .model_bench import block_parameters, signoff_environment
 from .ngspice_log import LogError, read_file
 from .servo import servo
 
@@ -71,13 +70,7 @@ def main(argv=None):
     parser.add_argument("--model-iterations", type=int, default=10)
     arguments = parser.parse_args(argv)
 
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except KeyError as missing:
-        sys.exit(f"transistor_servo runs under signoff, which sets {missing}")
+    folder, header, netlist, vref, _ = signoff_environment("transistor_servo")
     try:
         controller = link_controller(folder)
     except FileNotFoundError as error:
