@@ -77,6 +77,32 @@ Every one of the 112 conversions gave the same code in all four runs of its N, i
 
 Both edges lie 0.39 to 0.42 LSB below their ideal places at 460 and 461 LSB from midscale. The comparator's kickback against the drivers accounts for about 0.28 LSB of that at these trials (the Real-number model note).
 
+## Trial over codes 480 to 544
+
+The trial covers the midscale carry and its neighbours on the converter with every leaf extracted, at tt on nominal devices: `make servo-full SERVO_FIRST=480 SERVO_LAST=544` on commit 6be1ab4, eight ranges of eight or nine codes, N = 6, reltol 1e-4, with nothing else running on the machine's eight cores. It took 2395 s of wall time and 17119 s of CPU in all.
+
+| iteration | CPU (s) | wall (s) |
+|---|---|---|
+| 1 | 2871.6 | 388.9 |
+| 2 | 2919.0 | 409.4 |
+| 3 | 2929.9 | 384.7 |
+| 4 | 2791.2 | 375.9 |
+| 5 | 2958.9 | 406.7 |
+| 6 | 2657.2 | 359.7 |
+
+The transistor runs took 17128 s of CPU for 390 conversions read and 486 frames simulated, 35.2 s a frame and 43.9 s a conversion read, since a range of eight codes spends a fifth of its frames on warm-up. The model's block runs took 35.8 s of CPU (16.1 s of it the kickback search) and its servo 1.5 s.
+
+| figure | transistors, N = 6 | model, N = 10 |
+|---|---|---|
+| worst DNL (LSB, code) | -0.263 at 524 | -0.176 at 488 |
+| DNL of code 511 | +0.239 | +0.024 |
+| DNL of code 512 | -0.263 | -0.036 |
+| worst endpoint INL over the range (LSB, code) | +0.239 at 512 | +0.109 at 495 |
+| missing codes | none | none |
+| edges less ideal, mean and spread over the 65 codes (LSB) | -0.109, 0.051 | -0.025, 0.073 |
+
+Model less transistors ranges from -0.133 LSB at code 512 to +0.255 LSB at code 488, with a mean of +0.084 LSB and a spread of 0.086 LSB. The transistor edges all lie on a few points of the servo's grid at N = 6, whose last step is 0.13 LSB, so each differs from its true place by up to about that much, and a DNL taken from two of them by up to about 0.26 LSB. That is why the transistor DNL of codes 511 and 512 reads ±0.25 LSB while the model's reads under 0.04 LSB. The mean difference of +0.084 LSB is the comparator's threshold in the converter, slightly above the offset that the model takes from the comparator alone (the Real-number model note). No difference here exceeds what the two servos resolve together, so no term beyond the kickback is called for by this range.
+
 ## Cost of the full range
 
-Codes 1 to 1023 in eight ranges at N = 6 simulate 6 x (1023 + 16) = 6234 frames. At 14.4 to 19.9 s of CPU a frame, as measured above, that is 25 to 34 CPU-hours, or 3 to 4.5 hours of wall time if eight cores are free. Parts of about 450 to 650 codes fit in two hours on eight free cores. Neither the full range nor the trial over codes 480 to 544 has been run, and the options SERVO_RELTOL and SERVO_SAVE have not been exercised on the converter.
+Codes 1 to 1023 in eight ranges at N = 6 simulate 6 x (1023 + 16) = 6234 frames. At the trial's 35.2 s of CPU a frame that is 61 CPU-hours. The trial kept 7.4 of the eight cores busy on average, so the whole range would take about 8.3 hours of wall time on this machine, and it must be run in parts: about 250 codes a part fit in two hours. The architecture's estimate of 2 to 3 hours assumed 12.5 s of CPU a simulated microsecond, and this machine took 35 s with eight runs at once. The full range has not been run.
