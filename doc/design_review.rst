@@ -193,7 +193,7 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - Bit 0 and the dummy are one point-symmetric pair at the two ends of the shared columns, so bit 0's sheet leaves with no line under another. A single unit's place sets only its own gradient error, about 0.0005 LSB for a gradient of 0.1 % across 100 um at its 54 um from the centre. Every bit from 9 down to 1 stays in pairs about the centre.
      - placement checks in layout/sar_dac_array.py; row dac_midscale_dnl
    * - 37
-     - The servo over every code at N = 6 is about 6,200 frames. At the 12.5 s of CPU a simulated microsecond of a loaded machine that is 21 CPU-hours, 2.7 hours on eight cores, which does not fit beside other work in one session. On the machine of the last sessions a frame of the drawn converter took 30 s of CPU with eight runs at once, so the full run is nearer seven hours there.
+     - The servo over every code at N = 6 is about 6,200 frames. At the 12.5 s of CPU a simulated microsecond of a loaded machine that is 21 CPU-hours, 2.7 hours on eight cores, which does not fit beside other work in one session. On the machine that ran the trial, a frame of the drawn converter took 35 s of CPU with eight runs at once, so the full run projects to 61 CPU-hours, about 8.3 hours on its eight cores.
      - serious
      - make servo-full runs the servo as a job of its own outside CI, in eight contiguous ranges of codes an iteration, one ngspice run a range, with make variables for the first and last code so that it can run in parts. Each iteration prints its CPU and wall time. Its trial over codes 480 to 544 and the projection for every code are recorded, and the full run stays pending.
      - make servo-full and tests/test_servo_full.py; the Servo over every code note; signoff/pending (servo_full_scale)

@@ -194,7 +194,7 @@ Average current from vdd and vref at 1 MS/s and +30 % of full scale, at each cor
 
 ## Layout
 
-Four leaves are drawn by klayout.db scripts, and each is signed off on its own (DRC in KLayout and Magic, LVS, extraction and one row on that block at tt, ss_cold and ff_hot). The converter's figures are simulated with these four from their extracted layouts. The vcm block and the interface buffers are still schematics with estimated wire loads, and the wires between the leaves are estimates from a floorplan.
+Every leaf is drawn by a klayout.db script, and each is signed off on its own (DRC in KLayout and Magic, LVS, extraction and one row on that block at tt, ss_cold and ff_hot). The converter's figures are simulated with every leaf from its extracted layout. The wires between the leaves are not drawn, and their loads are estimates from a floorplan.
 
 | cell | size (µm) | area (µm²) | extracted wiring (fF) | its own row, worst corner ([CI]) |
 |---|---|---|---|---|
@@ -202,6 +202,8 @@ Four leaves are drawn by klayout.db scripts, and each is signed off on its own (
 | DAC array, one side | 102.3 x 120.75 | 12353 | 1192.4 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.195 to +0.234 LSB at ff_hot against ±0.25 LSB |
 | samplers, one side | 43.55 x 7.25 | 316 | 93.1 | tracking time constant into the drawn arrays and drivers, 9.39 ns at ss_cold against 10 ns |
 | DAC drivers, one side | 27.60 x 7.02 | 194 | 43.7 | MSB plate time constant into the drawn array, 3.46 ns at ss_cold against 4 ns |
+| top-plate switches and common mode | 17.65 x 40.13 | 708 | 73.8 | vcm time constant into both drawn arrays, VCM_SS ns at ss_cold against 40 ns |
+| interface buffers and clock gate | 146.76 x 7.55 | 1108 | 267.4 | rising edges of the gated clock while gated, 0 at every corner |
 
 ![DAC array layout](sar_dac_array_layout.png)
 
@@ -214,6 +216,12 @@ The comparator's input pair is eight 2 µm fingers a device in two rows, common-
 ![samplers layout](sar_sampler_layout.png)
 
 ![DAC drivers layout](sar_dac_driver_layout.png)
+
+![common-mode layout](sar_vcm_layout.png)
+
+The top-plate switches, the short and the pull-downs sit against the comparator's inputs, mirrored so that top_p and top_n see the same devices and the same coupling to the clocked gates, and the divider's two res_high_po resistors lie side by side.
+
+![buffers layout](sar_buffers_layout.png)
 
 The controller is synthesised, placed and routed by the stock OpenROAD-flow-scripts flow on the sky130hd cells (flow/config.mk and flow/sar_ctrl.sdc), timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) cell corners. Its routed block is 7976 µm² and is checked by the flow's KLayout DRC. The flow's LVS cannot read the platform's netlist of the tie cell and is not run, so the routed controller has not been compared with its netlist.
 

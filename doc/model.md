@@ -115,6 +115,21 @@ In CI's run of commit e695838:
 
 The servo at N = 6 resolves the transistor edge to about 0.13 LSB, and the transistor edges above sit one such step either side of zero, so the difference is within what the two servos resolve. The transistor servo's six runs took 189 to 200 s of ngspice time a corner. Before the arrays, samplers and drivers were drawn, CI's run of commit 863a0f6 gave +0.083, +0.070 and +0.083 LSB, with the transistor edge at -0.119 LSB at every corner.
 
+### Away from midscale
+
+`make agreement` runs the same bench at codes 128 and 896 (benches/agreement.toml), whose edges are decided in the bit-7 trial, where the two sides' shares of capacitance on vref differ by three quarters. Its figures keep the midscale names, so midscale_delta_lsb there is model less transistors at code 128 or 896, in LSB, with the transistor edge a step of the N = 6 servo either side of its true place (about 0.13 LSB).
+
+| code | corner | transistors, before | model, before | model less transistors, before | transistors, after | model, after | model less transistors, after |
+|---|---|---|---|---|---|---|---|
+| 128 | tt | -383.749 | -384.103 | -0.354 | AFTER_128_TT |
+| 128 | ss_cold | -383.749 | -384.025 | -0.276 | AFTER_128_SS |
+| 128 | ff_hot | -383.584 | -384.103 | -0.519 | AFTER_128_FF |
+| 896 | tt | +383.749 | +383.985 | +0.236 | AFTER_896_TT |
+| 896 | ss_cold | +383.881 | +383.985 | +0.104 | AFTER_896_SS |
+| 896 | ff_hot | +383.749 | +383.985 | +0.236 | AFTER_896_FF |
+
+Before is `signoff sim benches/agreement.toml agreement_128 agreement_896 --corner tt,ss_cold,ff_hot` on commit bee08c2 with benches/agreement.toml of commit 2b6e4eb added (the vcm block and the buffers from their schematics, the model without the kickback term), and after is `make agreement` on commit AFTER_COMMIT (every leaf extracted, the model with kickback_mv). AFTER_TEXT
+
 ## Planted fault
 
 The arrays are simulated from their layout, so the model's planted fault is a slip in the drawing. tests/faults/dac_bit8_unit_on_bit9.patch draws the bit-8 unit at the north end of column 2 as a sheet of its own whose line runs down to the bar of bit 9, and its build remakes the array's GDS, so bit 8 has 255 units and bit 9 has 513 in both arrays. By charge balance code 511 widens by about two LSB. The project's row dnl_511_typical holds dnl_511 within ±0.5 LSB on nominal devices at tt, so that the fault reruns one model run and not the 90 of dnl_511. A first form of the patch on the checkerboard array of commit 308cb71, which wired one bit-8 unit to the bus of bit 9, read cp9_ff = 3071.1 and cp8_ff = 1526.7 (3065.1 and 1532.7 without it) and dnl_511_lsb = +2 in `signoff sim signoff/brasar.toml model --corner tt --samples 0 -j 1` on a copy with the patch applied and the layout remade, and missed the row.
