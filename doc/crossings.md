@@ -11,7 +11,7 @@ The specification's corners put slow devices with high passives at the low suppl
 
 ## Results
 
-The figures below are from the converter's leaves as drawn, made by `make crossings SWEEP_JOBS=5` on commit df0e5c3 (`signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high --samples 0 -j 5` for each bench). Every bench simulates the comparator, both arrays, the samplers and the drivers from their extracted layouts (the samplers and drivers with their parallel fingers merged), and the vcm block and the buffers from their schematics. The comparator_offset bench ran on nominal devices. Its row asks for 30 mismatch samples, and `signoff sim` draws them unless `--samples 0` is given, which runs the bench once on nominal devices (MC_MM_SWITCH = 0, seed 1).
+The figures below are from the converter's leaves as drawn, made on commit 85e11e4 by the commands of `make crossings` with two runs at once (`signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_rc_low,ff_rc_high --samples 0 -j 2` for each bench). Every bench simulates every leaf from its extracted layout (the samplers, drivers, vcm block and buffers with their parallel fingers merged). The comparator_offset bench ran on nominal devices. Its row asks for 30 mismatch samples, and `signoff sim` draws them unless `--samples 0` is given, which runs the bench once on nominal devices (MC_MM_SWITCH = 0, seed 1).
 
 | bench | figure | target | ss_cold | ff_hot_low_supply | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -25,19 +25,19 @@ The figures below are from the converter's leaves as drawn, made by `make crossi
 | sampler_tracking | tracking loop time constant (ns) | 10 | 9.39 | 6.32 | 6.45 | 9.18 |
 | sampler_tracking | MSB gate conductance minimum over 0 to 1.5 V (mS) | 1.72 | 1.90 | 4.23 | 1.90 | 4.23 |
 | sampler_tracking | off leakage, 1.5 V across every switch (nA) | | 0.048 | 266 | 0.048 | 266 |
-| vcm_tracking | vcm time constant into both arrays (ns) | 40 | 36.6 | 18.9 | 18.1 | 38.9 |
-| vcm_tracking | vcm while tracking (V) | 0.70 to 0.80 | 0.745 | 0.753 | 0.743 | 0.753 |
-| vcm_tracking | divider current while on (uA) | | 147 | 179 | 192 | 137 |
+| vcm_tracking | vcm time constant into both drawn arrays, their samplers and drivers, and the comparator (ns) | 40 | 37.3 | 20.1 | 19.0 | 39.7 |
+| vcm_tracking | vcm while tracking (V) | 0.70 to 0.80 | 0.744 | 0.754 | 0.743 | 0.753 |
+| vcm_tracking | divider current while on (uA) | | 155 | 191 | 203 | 145 |
 | vcm_tracking | power-down leakage (nA) | | 0.005 | 8.1 | 0.005 | 8.1 |
 | clock_gate | rising edges from release to the first that passes | 1 | 1 | 1 | 1 | 1 |
 | clock_gate | edges of clk_g while gated | 0 | 0 | 0 | 0 | 0 |
-| clock_gate | vdd current while gated, clock running (nA) | | 0.62 | 6.6 | 0.62 | 6.6 |
+| clock_gate | vdd current while gated, clock running (nA) | | 0.59 | 6.6 | 0.59 | 6.6 |
 
-Every figure meets its target at every crossing. CPU time a run, from the user time of each `signoff sim` call over its four runs (with other work on the machine, and the comparator's extraction counted in its two benches): comparator_speed 8 s, dac_settling 4 s, sampler_tracking 10 s, vcm_tracking 1 s, clock_gate 22 s, comparator_offset 9 s.
+Every figure meets its target at every crossing. The vcm time constant at ff_rc_high, 39.7 ns, leaves the least room of any, after its resistors were shortened for the drawn load (the failure note "vcm time constant over its limit on the drawn arrays"). The comparator, dac_settling and sampler_tracking figures are the same as on commit df0e5c3, when the vcm block and the buffers were still schematics. CPU time a run, from the user time of each `signoff sim` call over its four runs (two at a time, and the extractions counted in each call): comparator_speed 21 s, dac_settling 8 s, sampler_tracking 28 s, vcm_tracking 39 s, clock_gate 76 s, comparator_offset 22 s.
 
 ## Input common mode and input current
 
-With complementary switching the comparator decides at a top-plate common mode of about vref less the input common mode, so the input's common-mode range of 0.70 to 0.80 V reaches the comparator from about 0.68 to 0.80 V. `make common-mode` runs the whole converter (convert bench) at input common modes of 0.70 and 0.80 V and at -90 and +90 % of full scale, at ss_cold, ff_hot and ff_hot_low_supply, the last being the crossing where the samplers leak most. The figures below are from that target run on commit df0e5c3 (`signoff sim benches/crossings.toml convert --corner ss_cold,ff_hot,ff_hot_low_supply --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j 5`), with the leaves as above.
+With complementary switching the comparator decides at a top-plate common mode of about vref less the input common mode, so the input's common-mode range of 0.70 to 0.80 V reaches the comparator from about 0.68 to 0.80 V. `make common-mode` runs the whole converter (convert bench) at input common modes of 0.70 and 0.80 V and at -90 and +90 % of full scale, at ss_cold, ff_hot and ff_hot_low_supply, the last being the crossing where the samplers leak most. The figures below are from that target run on commit df0e5c3 (`signoff sim benches/crossings.toml convert --corner ss_cold,ff_hot,ff_hot_low_supply --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j 5`), with the comparator, both arrays, the samplers and the drivers extracted and the vcm block and the buffers still from their schematics.
 
 | corner | common mode (V) | -90 %: steady code, first minus steady | +90 %: steady code, first minus steady | input current asleep, worst input (nA) | input current converting, worst input (uA) |
 |---|---|---|---|---|---|
