@@ -121,14 +121,14 @@ The servo at N = 6 resolves the transistor edge to about 0.13 LSB, and the trans
 
 | code | corner | transistors, before | model, before | model less transistors, before | transistors, after | model, after | model less transistors, after |
 |---|---|---|---|---|---|---|---|
-| 128 | tt | -383.749 | -384.103 | -0.354 | AFTER_128_TT |
-| 128 | ss_cold | -383.749 | -384.025 | -0.276 | AFTER_128_SS |
-| 128 | ff_hot | -383.584 | -384.103 | -0.519 | AFTER_128_FF |
-| 896 | tt | +383.749 | +383.985 | +0.236 | AFTER_896_TT |
-| 896 | ss_cold | +383.881 | +383.985 | +0.104 | AFTER_896_SS |
-| 896 | ff_hot | +383.749 | +383.985 | +0.236 | AFTER_896_FF |
+| 128 | tt | -383.749 | -384.103 | -0.354 | -383.749 | -383.831 | -0.083 |
+| 128 | ss_cold | -383.749 | -384.025 | -0.276 | -383.749 | -383.830 | -0.081 |
+| 128 | ff_hot | -383.584 | -384.103 | -0.519 | -383.584 | -383.929 | -0.345 |
+| 896 | tt | +383.749 | +383.985 | +0.236 | +383.749 | +383.721 | -0.028 |
+| 896 | ss_cold | +383.881 | +383.985 | +0.104 | +383.881 | +383.799 | -0.081 |
+| 896 | ff_hot | +383.749 | +383.985 | +0.236 | +383.749 | +383.721 | -0.028 |
 
-Before is `signoff sim benches/agreement.toml agreement_128 agreement_896 --corner tt,ss_cold,ff_hot` on commit bee08c2 with benches/agreement.toml of commit 2b6e4eb added (the vcm block and the buffers from their schematics, the model without the kickback term), and after is `make agreement` on commit AFTER_COMMIT (every leaf extracted, the model with kickback_mv). AFTER_TEXT
+Before is `signoff sim benches/agreement.toml agreement_128 agreement_896 --corner tt,ss_cold,ff_hot` on commit bee08c2 with benches/agreement.toml of commit 2b6e4eb added (the vcm block and the buffers from their schematics, the model without the kickback term), and after is the same command with six runs at once, as `make agreement SWEEP_JOBS=6` runs it, on commit 85e11e4 (every leaf extracted, the model with kickback_mv). The transistor edges did not move by a step of the servo when the vcm block and the buffers were drawn. With kickback_mv of 0.885, 0.802 and 0.719 mV at tt, ss_cold and ff_hot, the model's edges moved 0.17 to 0.27 LSB toward midscale, and model less transistors fell from -0.52 to +0.24 LSB to -0.08 to -0.03 LSB at five of the six points, within the transistor servo's step. At code 128 and ff_hot -0.345 LSB remains, while code 896 at ff_hot agrees within -0.03 LSB. The transistors' edge of 128 there lies one step (0.165 LSB) nearer midscale than at tt and ss_cold, and we have not traced why. It stands as a known limit of the model at that corner, about 0.2 LSB beyond what the servos resolve. The agreement bench took 876 s of wall time and 4568 s of CPU for its six runs at once, about 760 s of CPU a run.
 
 ## Planted fault
 
