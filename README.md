@@ -85,7 +85,7 @@ Every converter figure below is from transistors with the controller in the loop
 | flow_hold_slack (worst of slow and fast) | 0 ns | 0.17 | | | routed controller, OpenRCX | flow |
 | flow_violations (detailed routing and KLayout DRC) | 0 | 0 | | | routed controller | flow |
 
-Five planted faults are caught in the same run. A vcm pull-down whose drain is written as top_p fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
+Five planted faults are caught in the same run. A vcm pull-down whose drain sits on a stray net vcm_pd, in the schematic and the drawing alike, fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
 
 The endpoint INL and the DNL of code 511 spread more than before the arrays were drawn (0.336 and ±0.22 LSB at ff_hot), because every extracted unit now has its own mismatch draw, where the schematic drew each bit once, and the comparator's noise estimate rose with its smaller integration capacitors. entry_plate_min came nearer its limit, -367 mV at ff_hot against -285 mV, since the drawn array's top plates carry less parasitic to vss than the estimate did. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 
