@@ -3,11 +3,9 @@ comparator threshold on the floating top plates, with both DAC sides holding the
 * The comparator's kickback lands on the floating top plates and each side's drivers
 * pull its bottom plates back, the pfets of the units on vref at another rate than the
 * nfets of those on vss. The threshold therefore moves with the share of each side's
-* capacitance on vref, which a search at two mirrored trials measures. Both searches
-* centre on the comparator's own offset (centre_mv), which the model bench passes in.
+* capacitance on vref, which a search at two mirrored trials measures. The comparator's
+* own offset is common to both trials, so only their difference is kept.
 .option reltol=1e-5
-.param centre_mv=0
-.csparam centre_mv={centre_mv}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -91,21 +89,19 @@ set num_threads=1
 save outp vddbuf
 
 * SEARCHES
-* Trial 896 is searched over +-1.5 mV about the offset in six steps. Its mirror 128 moves
-* the threshold the other way by as much, so its four steps search +-0.5 mV about the
-* mirror image of the first threshold. Each bracket is 0.05 to 0.06 mV wide. outp is read
-* 36 ns after the second clock edge, as in the offset search.
+* Trial 896 is searched over +-8 mV in eight steps, since the comparator here draws its own
+* mismatch, apart from the offset search's. Trial 128 moves the threshold up by 1.5 times the
+* slope, so its five steps search 0.25 to 2.75 mV above the first threshold. Each bracket is
+* 0.06 to 0.08 mV wide. outp is read 36 ns after the second clock edge, as in the offset search.
 let thresholds_mv = vector(2)
-let centre = centre_mv*1e-3
-let half_width = 1.5m
-let steps = 6
+let bottom = -8m
+let top = 8m
+let steps = 8
 let trial_index = 0
 foreach trial 896 128
   alter vcode dc = $trial
   let previous = 5m*($trial - 512)/384
   alter vprevious dc = $&previous
-  let bottom = centre - half_width
-  let top = centre + half_width
   let low = bottom
   let high = top
   let step = 0
@@ -134,9 +130,9 @@ foreach trial 896 128
     quit 1
   end
   let thresholds_mv[trial_index] = (low + high)/2*1e3
-  let centre = 2*centre_mv*1e-3 - (low + high)/2
-  let half_width = 0.5m
-  let steps = 4
+  let bottom = (low + high)/2 + 0.25m
+  let top = (low + high)/2 + 2.75m
+  let steps = 5
   let trial_index = trial_index + 1
 end
 

@@ -41,19 +41,10 @@ def core_capacitor(name, path=ROOT / "spice/brasar_core.spice"):
     return spice_number(found[0]) * 1e15
 
 
-def compose(bench, header, netlist, parameters=None):
-    """The bench deck with the run's models and cells after its title line.
-
-    Parameters given are set last, as signoff sets a row's parameters, so they
-    override the deck's own defaults.
-    """
+def compose(bench, header, netlist):
+    """The bench deck with the run's models and cells after its title line."""
     text = Path(bench).read_text()
     title, body = text.split("\n", 1)
-    if parameters:
-        body, ends = re.subn(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n")
-        if ends != 1:
-            raise LogError(f"{bench} does not end on .end, so no parameter can be set after its body")
-        body += "".join(f".param {name}={value:.10g}\n" for name, value in parameters.items()) + ".end\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -70,11 +61,11 @@ class BlockRuns:
         # file from the folder it runs in.
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    def run(self, name, names, parameters=None):
+    def run(self, name, names):
         bench = self.benches / f"{name}.sp"
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(compose(bench, self.header, self.netlist, parameters))
+        deck.write_text(compose(bench, self.header, self.netlist))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
@@ -97,9 +88,7 @@ class BlockRuns:
         values["ctop_n_ff"] = load["ctop_n_load_ff"] + core_capacitor("cwire_top_n")
 
         values.update(self.run("comparator_offset_search", ["offset_mv"]))
-
-        # Kickback against the drivers, searched about the offset just found.
-        values.update(self.run("dac_kickback", ["kickback_mv"], {"centre_mv": values["offset_mv"]}))
+        values.update(self.run("dac_kickback", ["kickback_mv"]))
         values.update(self.run("comparator_noise", ["noise_mv"]))
         values.update(self.run("dac_settling", ["msb_tau_ns"]))
         values["vref_v"] = float(vref)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from brasar import model_servo
-from brasar.block_runs import BlockRuns, compose, core_capacitor, spice_number
+from brasar.block_runs import BlockRuns, core_capacitor, spice_number
 from brasar.model_servo import LSB, ModelConverter, ModelError
 from brasar.ngspice_log import LogError
 from brasar.servo import dnl, ideal_code, ideal_edge, missing_codes, servo
@@ -210,19 +210,6 @@ def blocks(tmp_path):
 
 def test_block_run_reads_its_value(blocks):
     assert blocks.run("model_block_good", ["offset_mv"]) == {"offset_mv": pytest.approx(1.8)}
-
-
-def test_block_run_takes_a_parameter_over_its_default(blocks):
-    assert blocks.run("model_block_parameter", ["offset_mv"]) == {"offset_mv": pytest.approx(1)}
-    assert blocks.run("model_block_parameter", ["offset_mv"], {"level": -0.25}) == {"offset_mv": pytest.approx(-0.25)}
-
-
-def test_a_parameter_needs_the_deck_to_end_on_end(tmp_path):
-    deck = tmp_path / "open.sp"
-    deck.write_text((CASES / "model_block_parameter.sp").read_text().rsplit(".end\n", 1)[0])
-    assert compose(deck, "h", "n")
-    with pytest.raises(LogError, match="does not end on .end"):
-        compose(deck, "h", "n", {"level": 2})
 
 
 @pytest.mark.parametrize("deck, message", [

@@ -34,7 +34,7 @@ The model bench (`python3 -m brasar.model_bench`, bench model of signoff/brasar.
 - dac_mismatch reads every bit of both arrays in one .ac run, so one sample draws both sides independently.
 - top_plate_load drives both top plates in antiphase at 1 MHz, as the DAC moves them, with each side's bottom plates following its top plate. The bit capacitances then carry no current, and each source reads the array's top-plate wiring, the junctions of the vcm switches and of the short, twice the coupling between the plates and the extracted comparator's input with its clock low (precharge, as at sampling and before each decision). The core's 5 fF estimate of the wire to the comparator is added from spice/brasar_core.spice, because the core is not a cell of its own.
 - comparator_offset_search finds the extracted comparator's threshold in twelve steps over ±40 mV (a 0.02 mV bracket). Each step is a 152 ns transient from the operating point with the input source altered, and the second of its two decisions is read (see the note "Offset search read low from the operating point").
-- dac_kickback searches the extracted comparator's threshold on both extracted arrays and drivers, with the top plates floating and the drivers holding the trial of code 896 and then that of its mirror 128, where three quarters of each side's capacitance sit on opposite rails. kickback_mv is the difference of the two thresholds over 1.5. Each search steps a transient of two decisions, the first only to leave the comparator as a previous decision does, and centres on offset_mv, so trial 896 takes six steps over ±1.5 mV and trial 128 four steps over ±0.5 mV about the mirror image of the first threshold.
+- dac_kickback searches the extracted comparator's threshold on both extracted arrays and drivers, with the top plates floating and the drivers holding the trial of code 896 and then that of its mirror 128, where three quarters of each side's capacitance sit on opposite rails. kickback_mv is the difference of the two thresholds over 1.5. Each search steps a transient of two decisions, the first only to leave the comparator as a previous decision does. Trial 896 takes eight steps over ±8 mV, because the comparator of this deck draws its own mismatch, apart from the offset search's, and trial 128 five steps from 0.25 to 2.75 mV above the first threshold, which holds a slope from 0.17 to 1.83 mV.
 - comparator_noise is the project's noise bench. Its transient now has a 40 ps largest step, which moved noise_mv by at most 0.05 % (0.11618 to 0.11623 mV at ss_cold, unchanged at tt and ff_hot) and cut its CPU time from about 19 s to 3 to 5 s.
 - dac_settling is the project's MSB settling bench.
 
@@ -49,9 +49,10 @@ The comparator integrates that swing, so its threshold moves with the difference
 | run of dac_kickback, nominal devices | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kickback_mv, first decision from the operating point | 1.104 | 0.958 | 0.875 |
-| kickback_mv, after a previous decision, as the block run takes it | 0.906 | 0.802 | 0.719 |
+| kickback_mv, after a previous decision, both searches within ±1.5 mV of the offset | 0.906 | 0.802 | 0.719 |
+| kickback_mv, the block run as it stands, over ±8 mV | 0.922 | 0.818 | 0.714 |
 
-From the operating point the comparator's tail starts higher than after a decision and kicks harder, so the block run spends a first, quick decision on putting the comparator in the state that it has in a conversion. The first row is from a form of the block run that lacked it (seven steps over ±2 mV at each trial), the second from the block run of commit 908e1fe with its centre set to -0.06 mV (`signoff sim` at three corners, nominal devices). At tt, kickback_mv of 0.9 mV moves the edges of 128 and 896 by 0.23 LSB toward midscale.
+From the operating point the comparator's tail starts higher than after a decision and kicks harder, so the block run spends a first, quick decision on putting the comparator in the state that it has in a conversion. The first row is from a form of the block run that lacked it (seven steps over ±2 mV at each trial), the second from the block run of commit 908e1fe with its centre set to -0.06 mV, and the third from the block run as it stands, which no longer centres on the offset (the failure note "Kickback search centred on another draw's offset"), each by `signoff sim` at three corners on nominal devices. The three agree within the searches' brackets. At tt, kickback_mv of 0.92 mV moves the edges of 128 and 896 by 0.24 LSB toward midscale.
 
 ## Servo
 
