@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, and cases 37 to 46 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, and cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - serious
      - The searches no longer centre on the offset. Trial 896 is searched over ±8 mV and trial 128 from 0.25 to 2.75 mV above it, and only their difference is kept, which the comparator's own offset does not move.
      - model bench, rows dnl_511, dnl_512 and inl_full_scale at 30 samples a corner; failure note "Kickback search centred on another draw's offset"
+   * - 47
+     - The agreement bench's transient (benches/agreement_steady.spice) has no largest step, where the convert and function benches and the servo over every code take 10 ns, so its step control is not theirs. On a test RC deck the two settings gave 2631 and 1619 timepoints.
+     - minor
+     - No change yet. The study of the simulator's noise near an edge found no conversion that moved with reltol or the saved nodes, and the agreement's figure is judged as it was first met. The bench is to take the 10 ns step at its next change, with its CPU time measured then.
+     - Servo over every code note, section Simulator noise near an edge
