@@ -52,33 +52,35 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers extracted from their layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves ("extracted leaves, vcm and buffers schematic"). The comparator's own figures are from its extracted netlist ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves and the vcm schematic at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the four leaf configurations (through `make check`) on a clean clone of commit e695838. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) extracted from its layout, and estimated loads for the wires between the leaves ("extracted leaves, estimated top-level wiring"). The comparator's own figures are from its extracted netlist, and each leaf's own row from that leaf extracted with its loads ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the six leaf configurations (through `make check`) on a clean clone of commit 09c7138. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | extracted leaves, vcm and buffers schematic | convert |
-| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, vcm and buffers schematic | convert |
-| wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | convert |
-| function_error | 3 LSB | 1 | | | extracted leaves, vcm and buffers schematic | function |
-| function_clocks | 13 | 13 | | | extracted leaves, vcm and buffers schematic | function |
-| active_current | 150 uA | 42.8 | | | extracted leaves, vcm and buffers schematic | power |
-| powerdown_current (85 C) | 1 uA | 0.0087 | | | extracted leaves, vcm and buffers schematic | powerdown |
+| dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | extracted leaves, estimated top-level wiring | convert |
+| first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, estimated top-level wiring | convert |
+| wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, estimated top-level wiring | convert |
+| function_error | 3 LSB | 1 | | | extracted leaves, estimated top-level wiring | function |
+| function_clocks | 13 | 13 | | | extracted leaves, estimated top-level wiring | function |
+| active_current | 150 uA | 44.4 | | | extracted leaves, estimated top-level wiring | power |
+| powerdown_current (85 C) | 1 uA | 0.0088 | | | extracted leaves, estimated top-level wiring | powerdown |
 | comparator_offset (30 seeds, mean ± 3 sigma) | ±15 mV | -4.78 to +3.90 | | | extracted | comparator_offset |
 | comparator_noise (stretch, an estimate from .noise) | 1.2 mV | 0.20 | 0.14 | 0.26 | extracted | comparator_noise |
 | comparator_speed (1 mV at 0.68 V common mode, the project's own row, signoff/sar_comparator.toml) | 20 ns | 6.42 | 16.93 | 3.85 | extracted | comparator_speed |
 | dac_midscale_dnl (two arrays, 30 seeds, mean ± 3 sigma, the project's own row, signoff/sar_dac_array.toml) | ±0.25 LSB | -0.189 to +0.227 | -0.183 to +0.219 | -0.195 to +0.234 | extracted | dac_mismatch |
 | sampler_tracking (into the extracted arrays and drivers, the project's own row, signoff/sar_sampler.toml) | 10 ns | 7.56 | 9.39 | 6.22 | extracted | sampler_tracking |
 | dac_settling (MSB plate into the extracted array, the project's own row, signoff/sar_dac_driver.toml) | 4 ns | 2.38 | 3.46 | 1.69 | extracted | dac_settling |
-| entry_plate_min (the project's own row) | -400 mV | -324 | -286 | -367 | extracted leaves, vcm and buffers schematic | entry |
-| entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | extracted leaves, vcm and buffers schematic | entry |
-| overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
-| overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | extracted leaves, vcm and buffers schematic | overrange |
-| dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 | model | model |
-| dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 | model | model |
-| inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.360 | 0.290 | 0.478 | model | model |
+| vcm_tracking (into both extracted arrays with their samplers and drivers and the comparator, the project's own row, signoff/sar_vcm.toml) | 40 ns | 27.90 | 37.33 | 20.10 | extracted | vcm_tracking |
+| clock_gate (rising edges of clk_g while gated, the project's own row, signoff/sar_buffers.toml) | 0 | 0 | 0 | 0 | extracted | clock_gate |
+| entry_plate_min (the project's own row) | -400 mV | -311 | -286 | -324 | extracted leaves, estimated top-level wiring | entry |
+| entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | extracted leaves, estimated top-level wiring | entry |
+| overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | extracted leaves, estimated top-level wiring | overrange |
+| overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | extracted leaves, estimated top-level wiring | overrange |
+| dnl_511 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.202 to +0.233 | -0.184 to +0.222 | -0.269 to +0.302 | model | model |
+| dnl_512 (servo at N = 10, 30 seeds, mean ± 3 sigma) | ±0.5 LSB | -0.192 to +0.128 | -0.131 to +0.089 | -0.222 to +0.138 | model | model |
+| inl_full_scale (stretch, endpoint INL, 30 seeds, mean + 3 sigma) | 1 LSB | 0.368 | 0.276 | 0.432 | model | model |
 | dnl_511_typical (nominal devices, the project's own row) | ±0.5 LSB | -0.049 | | | model | model |
-| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | -0.155 | +0.018 | -0.155 | model, and extracted leaves, vcm and buffers schematic | agreement |
-| midscale edge by the transistor servo at N = 6 | | +0.119 LSB | -0.119 LSB | +0.119 LSB | extracted leaves, vcm and buffers schematic | agreement |
+| model_agreement (midscale edge, model less transistors) | ±0.5 LSB | -0.155 | +0.018 | -0.155 | model, and extracted leaves, estimated top-level wiring | agreement |
+| midscale edge by the transistor servo at N = 6 | | +0.119 LSB | -0.119 LSB | +0.119 LSB | extracted leaves, estimated top-level wiring | agreement |
 | logic_bench (failed checks of 130712, 1091 conversions) | 0 | 0 | | | RTL with the ideal model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL with the ideal model | logic |
 | flow_setup_slack (worst of slow and fast) | 0 ns | 1.91 | | | routed controller, OpenRCX | flow |
@@ -87,13 +89,13 @@ Every converter figure below is from transistors with the controller in the loop
 
 Five planted faults are caught in the same run. A vcm pull-down whose drain sits on a stray net vcm_pd, in the schematic and the drawing alike, fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
 
-The endpoint INL and the DNL of code 511 spread more than before the arrays were drawn (0.336 and ±0.22 LSB at ff_hot), because every extracted unit now has its own mismatch draw, where the schematic drew each bit once, and the comparator's noise estimate rose with its smaller integration capacitors. entry_plate_min came nearer its limit, -367 mV at ff_hot against -285 mV, since the drawn array's top plates carry less parasitic to vss than the estimate did. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
+With the vcm block drawn, each top plate carries about 28 fF more to vss (ctop_p_ff 239.6 against 211.2 fF at tt, from the model's block runs), and entry_plate_min at ff_hot moved from -367 to -324 mV. The vcm divider's resistors were shortened for the drawn load, so the active current rose from 42.8 to 44.4 uA at tt, and the drawn buffers' 733 extracted capacitors make a converter run about a fifth slower with the same codes. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 
-The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, the array's drawing and its coupling in the DAC array layout note, and the controller's flow in the Controller flow note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the servo over every code on the extracted whole converter and a bootstrapped sampling switch, stands in signoff/pending.
+The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, the array's drawing and its coupling in the DAC array layout note, and the controller's flow in the Controller flow note. The model's gain term, the comparator's kickback against the drivers, and the agreement at codes 128 and 896 before and after it are in the Real-number model note, and the servo over every code, its study of the simulator's noise and its trial over codes 480 to 544 in the Servo over every code note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the full run of the servo over every code and a bootstrapped sampling switch, stands in signoff/pending.
 
 ## Layout
 
-Every leaf is drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The wires between the leaves are not drawn. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit CI_COMMIT.
+Every leaf is drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The wires between the leaves are not drawn. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit 09c7138.
 
 | cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
 |---|---|---|---|---|---|
@@ -165,6 +167,6 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet, and the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note).
 
-A whole .ci/run took 1022 s of wall time and 4940 s of CPU on a clean clone of commit e695838 with an empty HOME (8 cores, benches on 6), which is the run behind every figure above unless a row says otherwise. By ngspice's own elapsed time a run, with six runs at once, the convert runs took 85 to 126 s against their 180 s ceiling, function 87 s, power 77 s, overrange 62 s, entry 33 to 36 s, powerdown 33 s, and the transistor servo 189 to 200 s a corner over its six runs. A model run took about 21 s of CPU (1135 s for the block runs and 790 s for the servo's Icarus runs over its 91 runs), the flow 118 s of wall time and 156 s of CPU on two threads, and the logic bench a few seconds. The three planted faults of signoff/brasar.toml took 101 s. Each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took under a minute.
+A whole .ci/run took 2927 s of wall time and 16136 s of CPU on a clean clone of commit 09c7138 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. That is over the 30 minutes that CI aims at, and the cause is mostly the machine: with eight runs at once, by ngspice's own elapsed time a run, the convert runs took 343 to 382 s, where the record of commit e695838 on an earlier session's machine read 85 to 126 s with six at once, against a ceiling of 180 s in the plan (the bench's own limit is 10 minutes). On this machine function took 367 s, power 286 s, overrange 264 s, entry 133 to 144 s, powerdown 135 s, and the transistor servo 748 to 757 s a corner over its six runs. A model run took 67.6 s of CPU on average, 45.9 s for its block runs (24.0 s of it the kickback search) and 21.7 s for the servo's Icarus runs, over its 91 runs. The three planted faults of signoff/brasar.toml took 262 s, and each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took a minute or two. The miss stands in signoff/pending (ci_time).
 
-Drawing the arrays, samplers and drivers cost the converter benches nothing measurable. One convert run at ss_cold and +90 %, alone on the machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count.
+Drawing the arrays, samplers and drivers cost the converter benches nothing measurable, and drawing the buffers made a convert run about a fifth slower. One convert run at ss_cold and +90 %, alone on the machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count. With the buffers drawn, two convert runs side by side at tt and +90 % on a loaded machine took 208.6 s with the buffers' schematic and 249.7 s with their merged extraction, with the same codes and 17667 and 17448 timepoints. The extraction keeps the schematic's 198 devices but adds 733 capacitors, 434 of them between signal nets, and cost is never cut by dropping them. The drawn vcm block cost nothing measurable in the same way (188.7 s with its schematic, 182.5 s drawn).

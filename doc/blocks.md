@@ -1,6 +1,6 @@
 # Block benches
 
-Each block has a short bench of its own in benches/, registered in signoff/brasar.toml but used by no row, so `signoff run` leaves it out. `make blocks` runs all of them at tt, ss_cold and ff_hot. The figures below are from one such run (`signoff sim signoff/brasar.toml` with the five benches at the three corners) on commit df0e5c3, with the comparator, both arrays, the samplers and the drivers extracted from their layouts (the samplers and drivers with their parallel fingers merged), the vcm block and the buffers from their schematics, and every block loaded by its next stage or an estimate of it.
+Each block has a short bench of its own in benches/, registered in signoff/brasar.toml but used by no row, so `signoff run` leaves it out. `make blocks` runs all of them at tt, ss_cold and ff_hot. The comparator, dac_settling and sampler_tracking figures below are from one such run (`signoff sim signoff/brasar.toml` with the five benches at the three corners) on commit df0e5c3, with the comparator, both arrays, the samplers and the drivers extracted from their layouts (the samplers and drivers with their parallel fingers merged), the vcm block and the buffers then still from their schematics, and every block loaded by its next stage or an estimate of it. The vcm_tracking and clock_gate figures are from the drawn blocks, in the runs of their own configurations, signoff/sar_vcm.toml and signoff/sar_buffers.toml, in CI's run of commit 09c7138. vcm_tracking now loads the top plates with both drawn arrays, with their bottom plates held through the samplers from the 1 kohm sources as in tracking, and with the comparator's inputs.
 
 | bench | figure | target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -13,12 +13,12 @@ Each block has a short bench of its own in benches/, registered in signoff/brasa
 | sampler_tracking | tracking loop time constant (ns) | 10 | 7.56 | 9.39 | 6.22 |
 | sampler_tracking | MSB gate conductance minimum over 0 to 1.5 V (mS) | 1.72 at ss_cold | 3.96 | 1.90 | 5.26 |
 | sampler_tracking | off leakage, 1.5 V across every switch (nA) | | 0.086 | 0.048 | 3.5 |
-| vcm_tracking | vcm time constant into both arrays (ns) | 40 | 26.8 | 36.6 | 18.9 |
-| vcm_tracking | divider current while on (uA) | | 161 | 147 | 180 |
-| vcm_tracking | power-down leakage (nA) | | 0.006 | 0.005 | 0.114 |
+| vcm_tracking | vcm time constant into both drawn arrays, their samplers and drivers, and the comparator (ns) | 40 | 27.90 | 37.33 | 20.10 |
+| vcm_tracking | divider current while on (uA) | | 170 | 155 | 191 |
+| vcm_tracking | power-down leakage (nA) | | 0.006 | 0.005 | 0.108 |
 | clock_gate | rising edges from release to the first that passes | 1 | 1 | 1 | 1 |
 | clock_gate | edges of clk_g while gated | 0 | 0 | 0 | 0 |
-| clock_gate | vdd current while gated, clock running (nA) | | 0.66 | 0.62 | 7.5 |
+| clock_gate | vdd current while gated, clock running (nA) | | 0.65 | 0.59 | 7.4 |
 
 The same run with the arrays, samplers and drivers still schematics with estimated wire loads gave 1.97, 2.74 and 1.42 ns for the MSB plate and 6.97, 8.77 and 5.63 ns for tracking. The drawn drivers are 7 % to 14 % slower for the same load, because every device wider than the minimum is built of equal 0.75 um fingers so that each bit has the same time constant, and the drawn array's wiring and its coupling to top add about a fifth to each side's capacitance. The sampler's and the drivers' rows in their own configurations run these two benches on the extracted array and drivers (the README, section Layout).
 

@@ -58,7 +58,7 @@ The code is offset binary. Code c covers differential inputs Vd = vinp - vinn fr
 
 ## Electrical characteristics
 
-Conditions are those of the corner named in each row. tt is typical devices at 1.8 V and 27 °C, ss_cold is slow devices at 1.71 V and -40 °C with high resistance and capacitance, and ff_hot is fast devices at 1.89 V and 85 °C with low resistance and capacitance. The view says where a figure comes from. "Extracted leaves, vcm and buffers schematic" is the whole converter on transistors with the controller in the loop, the comparator, both DAC arrays, both samplers and both drivers from their extracted layouts, the vcm block and the buffers from their schematics, and estimated loads for the wires between the leaves. "Extracted" is the comparator alone from its layout. "Model" is the real-number model of the converter, whose parameters come from block simulations at the same corner and sample.
+Conditions are those of the corner named in each row. tt is typical devices at 1.8 V and 27 °C, ss_cold is slow devices at 1.71 V and -40 °C with high resistance and capacitance, and ff_hot is fast devices at 1.89 V and 85 °C with low resistance and capacitance. The view says where a figure comes from. "Extracted leaves, estimated top-level wiring" is the whole converter on transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) from its extracted layout, and estimated loads for the wires between the leaves. "Extracted leaves, vcm and buffers schematic" is the same before the vcm block and the buffers were drawn, which the runs of an earlier commit used. "Extracted" is the comparator alone from its layout. "Model" is the real-number model of the converter, whose parameters come from block simulations at the same corner and sample.
 
 Every converter figure holds the limit at each corner named. The runs are listed at the end of this sheet: [CI] is the sign-off run of continuous integration, and the others are recorded runs outside it.
 
@@ -66,28 +66,28 @@ Every converter figure holds the limit at each corner named. The runs are listed
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | | | |
 | conversion rate | clk at 13 MHz, 13 clocks a conversion | 1 | | | 1 MS/s | | |
-| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
+| DC error | -90, -30, +30, +90 % of full scale, steady code minus ideal (LSB) | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | ±3 LSB | extracted leaves, estimated top-level wiring | [CI] convert |
 | DC error over mismatch | the same inputs, 10 seeds (LSB) | -1 to +2 | | | ±3 LSB | extracted leaves, vcm and buffers schematic | [mismatch] |
-| first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] convert |
-| wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | extracted leaves, vcm and buffers schematic | [CI] convert |
-| staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | extracted leaves, vcm and buffers schematic | [CI] function |
-| clocks a conversion | free-running | 13 | | | 13 | extracted leaves, vcm and buffers schematic | [CI] function |
-| DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 | ±0.5 LSB | model | [CI] model |
-| DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 | ±0.5 LSB | model | [CI] model |
-| endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.360 | 0.290 | 0.478 | 1 LSB (goal) | model | [CI] model |
-| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | -0.155 | +0.018 | -0.155 | ±0.5 LSB | model, and extracted leaves with vcm and buffers schematic | [CI] agreement |
+| first conversion after power-down | first code minus steady code at the same inputs (LSB) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, estimated top-level wiring | [CI] convert |
+| wake-up | rising edges from release to clock 0 | 1 | 1 | 1 | 1 | extracted leaves, estimated top-level wiring | [CI] convert |
+| staircase error | 9 free-running inputs across full scale, worst code minus ideal (LSB) | 1 | | | 3 LSB | extracted leaves, estimated top-level wiring | [CI] function |
+| clocks a conversion | free-running | 13 | | | 13 | extracted leaves, estimated top-level wiring | [CI] function |
+| DNL at code 511 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.202 to +0.233 | -0.184 to +0.222 | -0.269 to +0.302 | ±0.5 LSB | model | [CI] model |
+| DNL at code 512 | servo at N = 10, mean ± 3 sigma of 30 samples (LSB) | -0.192 to +0.128 | -0.131 to +0.089 | -0.222 to +0.138 | ±0.5 LSB | model | [CI] model |
+| endpoint INL | largest magnitude over every code, mean + 3 sigma of 30 samples (LSB) | 0.368 | 0.276 | 0.432 | 1 LSB (goal) | model | [CI] model |
+| midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | -0.155 | +0.018 | -0.155 | ±0.5 LSB | model, and extracted leaves, estimated top-level wiring | [CI] agreement |
 | comparator offset | mean ± 3 sigma of 30 seeds (mV) | -4.78 to +3.90 | | | ±15 mV | extracted | [CI] comparator_offset |
 | comparator noise | input-referred, an estimate from .noise (mV rms) | 0.20 | 0.14 | 0.26 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
 | comparator decision time | 1 mV at 0.68 V common mode, the lowest that the input common-mode range gives (ns) | 6.42 | 16.93 | 3.85 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
-| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 42.8 | 43.1 | 43.7 | 150 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
-| of which from vref | (µA) | 32.3 | 33.4 | 32.4 | | extracted leaves, vcm and buffers schematic | [plots] |
-| power-down current | vdd and vref at 85 °C with the corner's process and supply, clk running at the pin (µA) | 0.0087 | 0.0019 | 0.052 | 1 µA at tt | extracted leaves, vcm and buffers schematic | [CI] at tt, [plots] at ss_cold and ff_hot |
+| active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 44.4 | 44.6 | 45.5 | 150 µA at tt | extracted leaves, estimated top-level wiring | [CI] at tt, [plots] at ss_cold and ff_hot |
+| of which from vref | (µA) | 33.5 | 34.4 | 33.7 | | extracted leaves, estimated top-level wiring | [plots] |
+| power-down current | vdd and vref at 85 °C with the corner's process and supply, clk running at the pin (µA) | 0.0088 | 0.0017 | 0.052 | 1 µA at tt | extracted leaves, estimated top-level wiring | [CI] at tt, [plots] at ss_cold and ff_hot |
 | first conversion at the common-mode extremes | 0.70 and 0.80 V common mode, ±90 %, first minus steady code (LSB) | | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [common-mode] |
-| over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, vcm and buffers schematic | [CI] overrange |
-| over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, vcm and buffers schematic | [CI] overrange |
-| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -324 | -286 | -367 | -400 mV (the project's row) | extracted leaves, vcm and buffers schematic | [CI] entry |
+| over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, estimated top-level wiring | [CI] overrange |
+| over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, estimated top-level wiring | [CI] overrange |
+| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -311 | -286 | -324 | -400 mV (the project's row) | extracted leaves, estimated top-level wiring | [CI] entry |
 
-The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
+The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, the shift of its threshold by its kickback against the DAC drivers, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
 
 ### Input current
 
@@ -166,7 +166,7 @@ If clk stops earlier, the IP stays in whatever state the last edge left, which i
 
 | clock stops | state left | consequence |
 |---|---|---|
-| before E1 | the conversion in flight, or tracking | in tracking the divider stays on and draws about 150 to 180 µA from vref (vcm_tracking block bench, [blocks], schematic), and in conversion the top plates float |
+| before E1 | the conversion in flight, or tracking | in tracking the divider stays on and draws about 155 to 191 µA from vref (vcm_tracking, [CI], the vcm block's own configuration, extracted), and in conversion the top plates float |
 | after E1, before E2 | samplers on with the short closed | the inputs stay loaded by both arrays, and the top plates float |
 | after E2, before F2 | bottom plates at vss, pull-downs open | the top plates and vcm float |
 
@@ -202,7 +202,7 @@ Every leaf is drawn by a klayout.db script, and each is signed off on its own (D
 | DAC array, one side | 102.3 x 120.75 | 12353 | 1192.4 | capacitor-only midscale DNL of two arrays, mean ± 3 sigma of 30 seeds, -0.195 to +0.234 LSB at ff_hot against ±0.25 LSB |
 | samplers, one side | 43.55 x 7.25 | 316 | 93.1 | tracking time constant into the drawn arrays and drivers, 9.39 ns at ss_cold against 10 ns |
 | DAC drivers, one side | 27.60 x 7.02 | 194 | 43.7 | MSB plate time constant into the drawn array, 3.46 ns at ss_cold against 4 ns |
-| top-plate switches and common mode | 17.65 x 40.13 | 708 | 73.8 | vcm time constant into both drawn arrays, VCM_SS ns at ss_cold against 40 ns |
+| top-plate switches and common mode | 17.65 x 40.13 | 708 | 73.8 | vcm time constant into both drawn arrays, 37.3 ns at ss_cold against 40 ns |
 | interface buffers and clock gate | 146.76 x 7.55 | 1108 | 267.4 | rising edges of the gated clock while gated, 0 at every corner |
 
 ![DAC array layout](sar_dac_array_layout.png)
@@ -231,9 +231,9 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 
 | run | command | what it holds |
 |---|---|---|
-| [CI] | `.ci/run` on a clean clone of commit e695838 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the four drawn leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
-| [plots] | `make plots` on commit df0e5c3: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
+| [CI] | `.ci/run` on a clean clone of commit 09c7138 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
+| [plots] | `make plots` on commit 85e11e4: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
 | [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
-| [crossings] | `make crossings` on commit df0e5c3 | the block benches at the crossings of the corners, recorded in the Crossings note |
+| [crossings] | `make crossings` on commit 85e11e4 | the block benches at the crossings of the corners, recorded in the Crossings note |
 | [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |

@@ -25,7 +25,7 @@ Without `+params=FILE` the model is ideal. A parameter file holds one `name = va
 | msb_tau_ns | ns | dac_settling | time constant of the MSB bottom plate's rising step |
 | vref_v | V | SIGNOFF_VREF | reference |
 
-The model leaves out charge injection of the top-plate switches, the comparator's memory of the last decision, the part of its kickback that does not scale with the shares, the samplers' tracking error, reference droop and any settling after the MSB trial. Its midscale edge agrees with the transistors' within 0.08 LSB at tt (see Agreement below).
+The model leaves out charge injection of the top-plate switches, the comparator's memory of the last decision, the part of its kickback that does not scale with the shares, the samplers' tracking error, reference droop and any settling after the MSB trial. Its midscale edge agrees with the transistors' within the two servos' resolution (see Agreement below).
 
 ## Block runs
 
@@ -69,9 +69,9 @@ A missing code's integrator settles on the transition that passes it by, so the 
 
 ## Results
 
-Every figure in this section is a model figure, with parameters from block runs of the comparator, both arrays and the drivers as extracted from their layouts and of the vcm block's schematic.
+Every figure in this section is a model figure, with parameters from block runs of the leaves as extracted from their layouts.
 
-On nominal devices (`make model`, `signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`, on commit e695838):
+Before the vcm block was drawn and before the kickback term, on nominal devices (`make model`, `signoff sim signoff/brasar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`, on commit e695838):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -85,28 +85,31 @@ On nominal devices (`make model`, `signoff sim signoff/brasar.toml model --corne
 | noise_mv | 0.201 | 0.138 | 0.258 |
 | msb_tau_ns, residue | 2.38, 9.5e-8 | 3.46, 1.5e-5 | 1.69, 1.2e-10 |
 
+With every leaf drawn and the kickback term, CI's nominal run at tt on commit 09c7138 read dnl_511_lsb -0.049, dnl_512_lsb +0.049 and inl_lsb 0.236 (code 16), with ctop_p_ff and ctop_n_ff of 239.59 and 239.44 fF and kickback_mv of 0.922 mV, and the agreement bench's model halves of the same run took ctop_p_ff of 243.72 and 235.80 fF and kickback_mv of 0.818 and 0.714 mV at ss_cold and ff_hot. The drawn vcm block adds its wiring and junctions to each top plate, about 28 fF at tt. The kickback term tilts every edge about midscale and the endpoint line takes the tilt out, so the INL is the servo's noise as before.
+
 The nominal INL and DNL are the servo's noise. The comparator's 0.20 mV rms at tt is 0.07 LSB a decision, and the last steps of a damped servo at N = 10 leave a few hundredths of an LSB of it on every edge, so the worst of 1023 edges reaches about 0.27 LSB. The unit holds the drawn array's coupling from top to each bit, 0.65 fF a unit, and the top-plate load holds the array's own wiring to vss and the core's 5 fF estimate of the wire to the comparator.
 
-The model rows' own samples, 30 a corner with seeds 1 to 30, are those of CI's run of commit e695838 (`signoff run signoff/brasar.toml`, which also runs tt once on nominal devices for dnl_511_typical). No code was missing in any of the 91 runs. The rows judge mean plus and minus 3 sigma. Seeds 1 to 3 at tt read offsets of +0.36, -1.98 and -0.34 mV, dnl_511 of +0.054, +0.133 and -0.037 LSB, and inl of 0.246, 0.269 and 0.256 LSB.
+The model rows' own samples, 30 a corner with seeds 1 to 30, are those of CI's run of commit 09c7138 (`signoff run signoff/brasar.toml`, which also runs tt once on nominal devices for dnl_511_typical). No code was missing in any of the 91 runs. The rows judge mean plus and minus 3 sigma. Seeds 1 to 3 at tt read offsets of +0.36, -1.98 and -0.34 mV, dnl_511 of +0.054, +0.133 and -0.037 LSB, and inl of 0.212, 0.204 and 0.204 LSB.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dnl_511_lsb, mean and sigma | | +0.013, 0.079 | +0.016, 0.070 | +0.017, 0.095 |
-| dnl_511_lsb, mean ± 3 sigma | ±0.5 | -0.225 to +0.252 | -0.196 to +0.227 | -0.269 to +0.303 |
-| dnl_512_lsb, mean and sigma | | -0.030, 0.055 | -0.021, 0.037 | -0.041, 0.064 |
-| dnl_512_lsb, mean ± 3 sigma | ±0.5 | -0.195 to +0.136 | -0.130 to +0.089 | -0.233 to +0.151 |
-| inl_lsb, mean + 3 sigma (stretch) | 1 | 0.360 | 0.290 | 0.478 |
+| dnl_511_lsb, mean and sigma | | +0.016, 0.073 | +0.019, 0.068 | +0.017, 0.095 |
+| dnl_511_lsb, mean ± 3 sigma | ±0.5 | -0.202 to +0.233 | -0.184 to +0.222 | -0.269 to +0.302 |
+| dnl_512_lsb, mean and sigma | | -0.032, 0.053 | -0.021, 0.037 | -0.042, 0.060 |
+| dnl_512_lsb, mean ± 3 sigma | ±0.5 | -0.192 to +0.128 | -0.131 to +0.089 | -0.222 to +0.138 |
+| inl_lsb, mean + 3 sigma (stretch) | 1 | 0.368 | 0.276 | 0.432 |
 | offset_mv, mean ± 3 sigma | | -4.69 to +3.98 | -4.57 to +3.96 | -4.79 to +4.04 |
+| kickback_mv, mean and sigma | | 0.905, 0.034 | 0.800, 0.025 | 0.724, 0.042 |
 
-Every row is met at every corner, with the worst at ff_hot, where the units are smallest and the noise largest. The offset's spread at tt agrees with that of the ramp bench over the same 30 seeds (-4.78 to +3.90 mV, brasar, section Results). Before the arrays were drawn, dnl_511 read -0.222 to +0.208 LSB and the INL 0.336 LSB at ff_hot (CI's run of commit 863a0f6). The spread grew because Magic writes every unit as its own instance with its own draw, where the schematic drew each bit once with mult equal to its units, and because the comparator's smaller integration capacitors raised its noise from 0.22 to 0.26 mV at ff_hot.
+Every row is met at every corner, with the worst at ff_hot, where the units are smallest and the noise largest. The offset's spread at tt agrees with that of the ramp bench over the same 30 seeds (-4.78 to +3.90 mV, brasar, section Results). The kickback term is a gain about midscale, which the endpoint INL takes out and the midscale DNL does not see, so the rows moved only by the noise draws that it shifts. Before the kickback term and with the vcm block and the buffers still schematics, CI's run of commit e695838 read dnl_511 of -0.269 to +0.303 LSB and an INL of 0.478 LSB at ff_hot.
 
-A model run took 21.1 s of CPU on average over CI's 91 runs (1135 s for the block runs and 790 s for the servo's Icarus runs), and 19.4 to 20.1 s for the three nominal runs above (68.3 s of user time, two at a time).
+A model run took 67.6 s of CPU on average over CI's 91 runs, eight at a time on this session's machine: 45.9 s for the block runs, 24.0 s of it the kickback search, and 21.7 s for the servo's Icarus runs. CI's run of commit e695838 had taken 21.1 s on an earlier session's machine, six at a time and without the kickback search.
 
 ## Agreement
 
-The agreement bench (`python3 -m brasar.transistor_servo --code 512 --iterations 6`) finds the edge of code 512 on the transistors (extracted leaves, vcm and buffers schematic) by the servo at N = 6, then makes the model's block runs at the same corner in its folder's model/ and finds the same edge by the servo at N = 10 over the model. It prints midscale_transistor_lsb, midscale_model_lsb and their difference midscale_delta_lsb (model less transistors), which the row model_agreement holds within ±0.5 LSB.
+The agreement bench (`python3 -m brasar.transistor_servo --code 512 --iterations 6`) finds the edge of code 512 on the transistors (extracted leaves, estimated top-level wiring) by the servo at N = 6, then makes the model's block runs at the same corner in its folder's model/ and finds the same edge by the servo at N = 10 over the model. It prints midscale_transistor_lsb, midscale_model_lsb and their difference midscale_delta_lsb (model less transistors), which the row model_agreement holds within ±0.5 LSB.
 
-In CI's run of commit e695838:
+In CI's run of commit 09c7138:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,7 +117,7 @@ In CI's run of commit e695838:
 | midscale_model_lsb | -0.036 | -0.102 | -0.036 |
 | midscale_delta_lsb | -0.155 | +0.018 | -0.155 |
 
-The servo at N = 6 resolves the transistor edge to about 0.13 LSB, and the transistor edges above sit one such step either side of zero, so the difference is within what the two servos resolve. The transistor servo's six runs took 189 to 200 s of ngspice time a corner. Before the arrays, samplers and drivers were drawn, CI's run of commit 863a0f6 gave +0.083, +0.070 and +0.083 LSB, with the transistor edge at -0.119 LSB at every corner.
+The servo at N = 6 resolves the transistor edge to about 0.13 LSB, and the transistor edges above sit one such step either side of zero, so the difference is within what the two servos resolve. The kickback term does not move the midscale edge, and the figures equal those of CI's run of commit e695838. The transistor servo's six runs took 748 to 757 s of ngspice time a corner with eight runs at once. Before the arrays, samplers and drivers were drawn, CI's run of commit 863a0f6 gave +0.083, +0.070 and +0.083 LSB, with the transistor edge at -0.119 LSB at every corner.
 
 ### Away from midscale
 
