@@ -165,7 +165,7 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, which is not built and which no row of any configuration judges yet, and the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note).
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, the full run of the servo over every code and the bootstrapped switch, which no row of any configuration judges yet, the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note), and CI's time against its 30-minute aim.
 
 A whole .ci/run took 2927 s of wall time and 16136 s of CPU on a clean clone of commit 09c7138 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. That is over the 30 minutes that CI aims at, and the cause is mostly the machine: with eight runs at once, by ngspice's own elapsed time a run, the convert runs took 343 to 382 s, where the record of commit e695838 on an earlier session's machine read 85 to 126 s with six at once, against a ceiling of 180 s in the plan (the bench's own limit is 10 minutes). On this machine function took 367 s, power 286 s, overrange 264 s, entry 133 to 144 s, powerdown 135 s, and the transistor servo 748 to 757 s a corner over its six runs. A model run took 67.6 s of CPU on average, 45.9 s for its block runs (24.0 s of it the kickback search) and 21.7 s for the servo's Icarus runs, over its 91 runs. The three planted faults of signoff/brasar.toml took 262 s, and each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took a minute or two. The miss stands in signoff/pending (ci_time).
 
