@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch agreement servo-full plots clean
+.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings stress mismatch agreement servo-full plots clean
 
 all: rtl layout extracted
 
@@ -107,6 +107,11 @@ crossings: layout extracted
 	done; \
 	$(PYTHON) -m brasar.sweep $(BUILD)/crossings/*/spec || status=1; \
 	exit $$status
+
+# The stress bench at the three corners and at fast devices, 85 C and the low supply.
+stress: rtl layout extracted
+	$(CPU_TIME) signoff sim benches/crossings.toml stress --corner tt,ss_cold,ff_hot,ff_hot_low_supply \
+	  -j $(SWEEP_JOBS) --out $(BUILD)/stress
 
 # The convert bench at the input common-mode extremes and +-90 %, where the comparator
 # decides at its lowest and highest common mode, and at the crossing where the samplers
