@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, and cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced, cases 48 to 55 came from the same review's reading of the bootstrapped switch, the power work and the drawn array, and case 56 was met while the bootstrapped switch was built. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,48 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - minor
      - No change yet. The study of the simulator's noise near an edge found no conversion that moved with reltol or the saved nodes, and the agreement's figure is judged as it was first met. The bench is to take the 10 ns step at its next change, with its CPU time measured then.
      - Servo over every code note, section Simulator noise near an edge
+   * - 48
+     - Bootstrapped switch at wake-up and at reset. In sleep every plate is at vss, so a first tracking phase that is already boosted puts the side p gate at about 3.1 V over plates at 0 V at +90 % and ff_hot. rst_n falling in clock 7 raised trk and cleared the driver controls with no edge, boosting the gate over 48 units at 0 V.
+     - serious
+     - Built in the bootstrapped converter: every tracking phase starts with every plate driven to vref, the short closed and the top plates floating in the first half of clock 0, and the gates boost on its falling edge, so a gate stands at most the boost voltage above a plate, since vin never exceeds vref. Reset only opens the samplers, the top switches and the comparator, closes the short and holds the drivers, and the entry follows on the clock edges, first taking every plate to vref. Tracking becomes one clock. The bootstrapped converter misses its stress row, so the transmission gates stay the product and this controller stays with the switch.
+     - on the bootstrapped converter: its controller test (reset and entry at every clock, a boost only over plates commanded to vref), the logic bench with reset in every clock, the stress and first_code_after_reset rows; failure note "Bootstrapped switch over the stress limit"
+   * - 49
+     - Controller power with clock gating alone. A dfrtp_1 costs about 46 fJ a clock at its clock pin and a dlclkp_1 about 40 fJ even when held, the counter and edge flops stay clocked, and the library has no falling-edge gate, so gating reaches about 40 uW rather than 25 uW.
+     - serious
+     - Later work (the power work beyond the specification): target 40 uW, lower only with fewer flops and every switch control still shown glitch-free. Not built; the controller has no gating today.
+     - none yet; the flow bench is to print the power from the logic bench's activity
+   * - 50
+     - Figure of merit. With the analog core at 28 uA and a 25 uW controller the IP reaches about 75 fJ/step at ENOB 9.8, so 60 fJ/step was out of reach with every other target met.
+     - serious
+     - Later work: target 90 fJ/step with a 40 uW controller. Not built.
+     - none yet; the datasheet figure is to come from the measured ENOB and the total power
+   * - 51
+     - Divider current. The divider draws 161 uA for 1.5 clocks of 13 (18.6 uA); a budget of 28 uA of analog current needs it four times weaker.
+     - minor
+     - Later work. The drawn divider was instead shortened for the drawn arrays' load (vcm_tracking at ff_rc_high). The active_current row holds the whole analog current.
+     - power bench, row active_current
+   * - 52
+     - Slow clock at 1.3 MHz. The divider's on-time scales with the period, so its current does not fall with the rate, and the off divider pfet leaks about 8 nA onto the floating vcm at ff, 85 C and 1.71 V, which bounds the error at about 3.6 LSB on one top plate over a 7.7 us float.
+     - minor
+     - Later work: the current curve to show the floor, and dc_error at the slowest clock at ff_hot and at that crossing. Not run.
+     - none yet
+   * - 53
+     - Boosted gate's fall before the drivers start. The MSB plate takes 20.7 ns to 6 tau at ss_cold, so the fall of the gates and their interlock have 9.3 ns of the 30 ns, not 14.5 ns.
+     - minor
+     - Built in the bootstrapped converter: each bootstrap circuit drives a ready output that rises only once its gate has fallen, and the controller holds every DAC driver off until both have risen. The bootstrap circuit's own bench reads 0.82 ns from trk falling to ready rising at ss_cold, within the 9 ns.
+     - on the bootstrapped converter: the bootstrap circuit's fall-time bench; dc_error and the stress row at ss_cold
+   * - 54
+     - Capacitor budget of the midscale DNL. The 0.20 LSB at 3 sigma equals the expected 3 sigma of the kit's unit mismatch at 1.5 um units (0.064 LSB sigma), with nothing left for the array's systematic part or the spread of a 3 sigma from 30 seeds; the recorded `make mismatch` read +0.234 LSB at ff_hot.
+     - minor
+     - The budget stays and its row is listed in signoff/pending with its best figure. Larger units lower the sigma as the square root of their area but cost tracking time, so a larger unit is tried only with a faster switch.
+     - recorded `make mismatch`; signoff/pending; DAC array layout note, section Open points
+   * - 55
+     - Coupling of the low bits. Top couples 0.651 fF a unit to bits 3 and 6 to 9 but less to bits 5, 4, 2, 1 and 0, and the copies balance only the midscale carry, so every lower major carry gets about 0.6 fF too much weight, about +0.1 LSB of DNL at codes 127, 255, 767 and 895 with nominal devices.
+     - minor
+     - Not yet changed: the low bits' coupling is to be evened out at the next redraw of the array, or the systematic carry DNL stated in the datasheet from the full servo.
+     - servo over every code, DNL at every major carry (later work); DAC array layout note, section Open points
+   * - 56
+     - Sampler pfets in power-down entries. The stress bench written for the bootstrapped switch, run on the transmission gates at tt, read 31.6 ns above 1.95 V on the pfets of bits 9 to 5, peak 2.11 V: an entry pulls bottom plates to about -0.31 V while a pfet's gate is at vdd. At ff_hot a plate 60 mV below vss is enough.
+     - serious
+     - Not mended; listed in signoff/pending as sampler_stress. The bootstrapped switch has no pfet at the input. Taking every plate to vref before grounding them, as the bootstrapped switch's controller does, is the fix to try first.
+     - make stress (benches/stress.sp) at the three corners and ff, 85 C, 1.71 V; failure note "Sampler pfets over 1.95 V while power-down is entered"

@@ -117,3 +117,8 @@ With this array as the load, the block benches of the converter (`signoff sim si
 The limit is ±0.25 LSB. Magic writes every unit as its own instance, so each unit has its own draw. The kit's model gives one unit a sigma of about 0.285 % at tt, which makes 0.064 LSB for this figure, and 30 seeds estimate a sigma with a spread of about 13 %. The draws follow the units' places and not their wiring, since two drawings with the same placement and different wiring gave the same sigmas. The means stand about 0.016 LSB above the nominal figures, which is the mean of these 30 draws.
 
 The planted fault tests/faults/dac_array_bit0_on_dummy.patch joins the exit of bit 0 to the dummy's with a met1 strap along the south edge, and LVS catches it (the ports b0 and bd are shorted). The full run took 28 s of wall time on two cores, of which DRC took 6 s, LVS 1 s, extraction 1 s, the row's 90 runs 25 s and the fault 2 s.
+
+## Open points
+
+- The capacitor-only midscale DNL misses the 0.20 LSB at 3 sigma that the midscale DNL budget gives the capacitors: the recorded `make mismatch` of commit df0e5c3 reads +0.234 LSB at ff_hot (mean plus 3 sigma of 30 seeds, both arrays extracted), with a sigma of 0.069 LSB against the 0.064 LSB that the kit's unit mismatch gives 1.5 um units. The budget equals that expected 3 sigma and leaves nothing for the drawing's systematic part or for the spread of a 3 sigma estimated from 30 seeds (about 13 %). The row stays at 0.20 LSB and is listed in signoff/pending with this figure. Larger units lower the sigma as the square root of their area, but the 1 kohm source already sets most of the tracking time constant (5.6 of 9.4 ns at ss_cold with the transmission gates), so a larger unit is worth trying only with a faster switch.
+- The copies in bit 9 balance the coupling from top at the midscale carry only. Top couples 0.651 fF a unit to bits 3 and 6 to 9, but 0.649 to bit 5, 0.641 to bit 4, 0.637 to bit 2, 0.582 to bit 1 and 0.494 to bit 0 (the coupling table above). Each lower major carry therefore gets about 0.6 fF too much weight on its upper side, about +0.1 LSB of DNL at codes 127, 255, 767 and 895 with nominal devices, worked out from the table and not yet measured by a servo. The next redraw of the array is to even out the low bits' coupling (for example a line under the grid for bits 0, 1 and 4); until then the servo over every code is to state the systematic carry DNL.
