@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD  := build
 
-.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch agreement servo-full plots clean
+.PHONY: all rtl layout extracted layout-plot common-mode test signoff check blocks convert logic flow model model-samples crossings mismatch agreement servo-full linearity linearity-table plots clean
 
 all: rtl layout extracted
 
@@ -151,6 +151,25 @@ servo-full: rtl layout extracted
 	$(CPU_TIME) signoff sim benches/servo.toml servo_full --corner $(SERVO_CORNER) \
 	  -D first=$(SERVO_FIRST) -D last=$(SERVO_LAST) -D iterations=$(SERVO_N) -D ranges=$(SERVO_RANGES) \
 	  -D "reltol=$(SERVO_RELTOL)" -D "save=$(SERVO_SAVE)" --out $(SERVO_OUT)
+
+# SAMPLER LINEARITY
+# The held sample of each frame's MSB trial under a coherent sine, LINEARITY_RECORDS giving the
+# sine's periods in each record of LINEARITY_RUNS x LINEARITY_FRAMES frames (benches/linearity.toml).
+# Each ngspice run has its own folder under LINEARITY_OUT, SWEEP_JOBS of them at once.
+# linearity-table tabulates runs already made.
+LINEARITY_CORNERS ?= tt,ss_cold,ff_hot
+LINEARITY_RECORDS ?= 29,3
+LINEARITY_RUNS ?= 4
+LINEARITY_FRAMES ?= 16
+LINEARITY_OUT ?= $(BUILD)/linearity
+LINEARITY_ARGS = --corners $(LINEARITY_CORNERS) --records $(LINEARITY_RECORDS) --runs $(LINEARITY_RUNS) \
+  --frames $(LINEARITY_FRAMES) --out $(LINEARITY_OUT)
+
+linearity: rtl layout extracted
+	$(PYTHON) -m brasar.linearity run $(LINEARITY_ARGS) --jobs $(SWEEP_JOBS)
+
+linearity-table:
+	$(PYTHON) -m brasar.linearity table $(LINEARITY_ARGS)
 
 # DATASHEET PLOTS
 # The runs behind the datasheet's curves, then the pictures in doc/ from them.
