@@ -171,6 +171,7 @@ def table(out, corners, records, runs, frames):
                 continue
             rows.append({"corner": corner, "fin_mhz": f"{cycles}/{points}"} | figures)
 
+    Path(out).mkdir(parents=True, exist_ok=True)
     with open(Path(out) / "linearity.csv", "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(COLUMNS + [f"h{harmonic}_dbc" for harmonic in HARMONICS] + ["error"])
