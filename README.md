@@ -160,6 +160,7 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 | make flow | the controller through the OpenROAD flow, once, into build/sim/flow | Controller flow note |
 | make agreement | the agreement bench at codes 128 and 896 at tt, ss_cold and ff_hot (benches/agreement.toml) | Real-number model note |
 | make servo-full | the servo at N = 6 over codes SERVO_FIRST to SERVO_LAST (1 to 1023) at tt on the extracted converter in SERVO_RANGES (8) ngspice runs at once, then the model's servo at N = 10 over the same codes (benches/servo.toml) | Servo over every code note |
+| make linearity | the sampler linearity bench's records, 29/64 and 3/64 MHz at -1 dBFS, at tt, ss_cold and ff_hot, each record in four ngspice runs of 16 frames (benches/linearity.toml) | Sampler linearity note |
 | make plots | the runs behind the datasheet's curves, then its pictures in doc/ (needs matplotlib: pip install -e '.[plots]') | brasar datasheet |
 | make layout-plot | the pictures of the drawn leaves | doc/*_layout.png |
 

@@ -1,0 +1,69 @@
+# Sampler linearity
+
+The samplers' distortion is judged on the held analog sample, not on codes. A code spectrum of 64 conversions is set by the quantizer at about 65 to 71 dB of SFDR, which hides the switches, while the held sample carries the tracking error alone. In the MSB trial the DAC stands at midscale, so just before the comparator fires top_n − top_p is the sampled differential input times the arrays' attenuation. We read it once a frame over a coherent record of 64 frames and take THD and SFDR from its spectrum.
+
+## Bench
+
+The bench is benches/sampler_linearity.sp, run through benches/linearity.toml, which includes signoff/brasar.toml and sits outside signoff/, so CI never runs it. It builds the whole converter as the convert bench does (brasar_core.spice, brasar_top.spice and fixture.spice) with the controller in the loop through d_cosim, every leaf extracted from its layout and the samplers, drivers, vcm block and buffers with their fingers merged. The fixture's reltol of 1e-4, the configuration's xtrtol of 7 and the 2 ns print step with a 10 ns largest step are those of the convert bench.
+
+- The input is a sine at 0.75 V common mode and −1 dBFS (1.337 V peak differential against the full scale of ±vref), fed to each input through the fixture's 1 kΩ source resistor.
+- The sine runs from time 0, so it is present in the tracking during reset and in the first tracking phase. A frame that tracked a constant input would lack the tracking lag of the others.
+- Its frequency is fin_cycles / (64 × 13 clock periods), coherent with the clock: 29/64 MHz near Nyquist and 3/64 MHz for the method's floor. Both are prime to 64, so every frame samples its own phase.
+- The held sample is read where cmp_clk passes a tenth of vdd on its rising edge in clock 2 of each frame, before the latch kicks the top plates. It is printed with its instant within the frame (193.5 ns at tt and 193.6 to 193.7 ns at ss_cold, about 1.2 ns after the clock's falling edge).
+
+The bench reads only top_p, top_n and cmp_clk, and places the frames from the fixture's clock period, so it runs unchanged once the samplers become a bootstrapped switch.
+
+A record is split into four ngspice runs of 16 consecutive frames, each with one thread and its own folder. Each run releases reset at 95 ns and spends its first frame as a warm-up, which is not read. The sine's phase in run r is set so that the warm-up frame is frame 16r − 1 of the record, which makes the four runs one continuous record. The four runs of the 29/64 record at tt show this, since run 2 lies half a period of the sine after run 0 and read every sample with the opposite sign to within 0.13 mV.
+
+## Analysis
+
+brasar/linearity.py reads each run's log strictly. A missing or unparsed sample, a sample read outside clock 2, instants that spread over more than 1 ns, or a run with more frames than asked fails the record. It joins the runs and takes a 64-point DFT with no window.
+
+| figure | definition |
+|---|---|
+| fundamental | peak amplitude of the held sample at fin (mV) |
+| H3 | third harmonic against the fundamental (dBc) |
+| THD | harmonics 2 to 9, each folded about Nyquist into its bin, against the fundamental (dBc) |
+| SFDR | fundamental against the largest other bin above DC (dB) |
+
+Near Nyquist the harmonics 2 to 9 of bin 29 fold into bins 6, 23, 12, 17, 18, 11, 24 and 5, and those of bin 3 stay in bins 6 to 27.
+
+## Results
+
+Transmission gates, extracted leaves with estimated top-level wiring, nominal devices (seed 1), on commit 88d4c60 by `make linearity SWEEP_JOBS=3` (build/linearity/linearity.md).
+
+| corner | fin (MHz) | fundamental (mV) | H3 (dBc) | THD (dBc) | SFDR (dB) | H2 (dBc) | H5 (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 29/64 | 1287.0 | -70.8 | -70.5 | 70.8 | -91.2 | -85.6 |
+| ss_cold | 29/64 | 1294.7 | -60.6 | -60.1 | 60.6 | -92.8 | -70.2 |
+| ff_hot | 29/64 | 1277.5 | -75.7 | -74.5 | 75.7 | -89.4 | -81.7 |
+| tt | 3/64 | 1287.3 | -90.3 | -84.0 | 88.4 | -90.9 | -88.4 |
+| ss_cold | 3/64 | 1295.2 | -80.2 | -79.1 | 80.2 | -92.4 | -87.3 |
+
+The 3/64 record at ff_hot was still running when this note was written, so it has no row here.
+
+Near Nyquist the third harmonic sets THD and SFDR at every corner, with the fifth next at ss_cold, and every even harmonic lies at −89 dBc or below. The fundamental is 0.96 to 0.97 of the input's 1337 mV, which is the arrays' attenuation. From 29/64 to 3/64 MHz the third harmonic falls by 19.5 dB at tt and 19.6 dB at ss_cold, close to the 19.7 dB (29/3) of a distortion that follows the input's slope. At 3/64 MHz it is therefore still the gates' tracking distortion and not the method's floor, and it still sets THD at ss_cold. At tt the second and fifth harmonics, which change little with frequency, join it, so the 3/64 record at tt (−84.0 dBc THD) is the best bound on the floor that these runs give.
+
+The near-Nyquist distortion at ss_cold is the tracking distortion of the gates, and it is what the bootstrapped switch must remove. Its figures will stand beside these, from the same bench and target.
+
+## Run time
+
+We first timed one short run at tt, a warm-up frame and two read frames (2.35 µs), which took 86.6 s of CPU and 89.0 s of wall time, about 11 s of it signoff's extraction and LVS of the six leaves (from its folder's file times). A run of 16 read frames and its warm-up simulates 16.35 µs in about 31,000 timepoints. The runs below went three at a time, while other work shared the machine's eight cores (load average from 4 to 10), and CPU time a run rose from 535 s to about 640 s as the load grew.
+
+| corner | fin (MHz) | CPU a run (s) | wall a run (s) |
+|---|---|---|---|
+| tt | 29/64 | 534.4, 537.3, 534.5, 610.1 | 564.5, 566.7, 564.0, 759.4 |
+| ss_cold | 29/64 | 613.7, 649.3, 635.5, 634.1 | 758.6, 804.6, 792.7, 790.1 |
+| ff_hot | 29/64 | 603.3, 542.4, 542.3, 550.5 | 750.1, 589.3, 588.2, 596.6 |
+| tt | 3/64 | 634.4, 602.0, 618.5, 618.4 | 769.3, 727.4, 742.8, 818.5 |
+| ss_cold | 3/64 | 643.4, 636.0, 623.5, 644.1 | 866.2, 847.7, 861.5, 885.8 |
+
+Runs 0 to 3 of each record are listed in order. The five records took 87 minutes of wall time, and all six should take about 100 minutes with three runs at once (an estimate).
+
+## Running it
+
+```
+make linearity SWEEP_JOBS=3
+```
+
+runs every record, SWEEP_JOBS ngspice runs at once (two by default), and prints each run as it ends with its CPU time (the `signoff sim` call's and its children's, from resource) and wall time. LINEARITY_CORNERS, LINEARITY_RECORDS (the sine's periods a record, 29,3), LINEARITY_RUNS and LINEARITY_FRAMES choose the records. Each run's `signoff sim` output is build/linearity/CORNER/fin_CYCLES/run_R.log, and its deck and ngspice log are in the folder beside it. The table goes to build/linearity/linearity.md and linearity.csv (which also holds every harmonic), and the times to timing.csv. `make linearity-table` writes the table again from runs already made, and fails on a record whose runs are missing or incomplete.
