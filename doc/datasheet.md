@@ -98,7 +98,22 @@ The samplers draw charge from each input while they track, and their low-thresho
 | asleep (nA) | 0.061 | 2.25 | 140 |
 | converting (µA) | 0.28 | 0.33 | 0.37 |
 
+At mid-range (both inputs at 0.75 V) the worse input draws 0.097 µA converting at tt ([mid-range], extracted leaves, estimated top-level wiring).
+
 With 1.5 V across every switch a sampler leaks 266 nA at ff, 85 °C and 1.71 V ([crossings], sampler_tracking, extracted sampler), which bounds the input current asleep over the whole input range. Through a 100 kΩ source that is 27 mV (9 LSB), so the inputs should be driven from at most the 1 kΩ that every figure assumes.
+
+### Sampler distortion
+
+The samplers' tracking distortion is read on the held analog sample (top_n − top_p just before the MSB decision, where the DAC stands at midscale) over 64 coherent frames with a sine at −1 dBFS, nominal devices ([linearity], extracted leaves, estimated top-level wiring). Near Nyquist the third harmonic of the transmission gates sets it, and it grows at low supply and cold. The 3/64 MHz records bound the method's floor from above.
+
+| input frequency | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 29/64 MHz (453 kHz) | THD (dBc) | −70.5 | −60.1 | −74.5 |
+| 29/64 MHz | SFDR (dB) | 70.8 | 60.6 | 75.7 |
+| 3/64 MHz (46.9 kHz) | THD (dBc) | −84.0 | −79.1 | not run |
+| 3/64 MHz | SFDR (dB) | 88.4 | 80.2 | not run |
+
+Near Nyquist at ss_cold the gates' distortion alone holds SNDR to about 60 dB, below the 62 dB of an ideal 10-bit quantizer.
 
 ### Controller
 
@@ -237,3 +252,5 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 | [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
 | [crossings] | `make crossings` on commit 85e11e4 | the block benches at the crossings of the corners, recorded in the Crossings note |
 | [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |
+| [mid-range] | `signoff sim signoff/brasar.toml convert --corner tt --at vin_frac=0` on commit b0c5ccc | the input current converting at mid-range |
+| [linearity] | `make linearity SWEEP_JOBS=3` on commit 88d4c60, whose circuits are those of b0c5ccc | the held-sample distortion, recorded in the Sampler linearity note |

@@ -40,7 +40,7 @@ Transmission gates, extracted leaves with estimated top-level wiring, nominal de
 | tt | 3/64 | 1287.3 | -90.3 | -84.0 | 88.4 | -90.9 | -88.4 |
 | ss_cold | 3/64 | 1295.2 | -80.2 | -79.1 | 80.2 | -92.4 | -87.3 |
 
-The 3/64 record at ff_hot was still running when this note was written, so it has no row here.
+The 3/64 record at ff_hot was stopped after its first run (576.8 s of CPU) to leave the machine to CI and the bootstrapped switch's records, so it has no row here; the floor is bounded at tt and ss_cold.
 
 Near Nyquist the third harmonic sets THD and SFDR at every corner, with the fifth next at ss_cold, and every even harmonic lies at −89 dBc or below. The fundamental is 0.96 to 0.97 of the input's 1337 mV, which is the arrays' attenuation. From 29/64 to 3/64 MHz the third harmonic falls by 19.5 dB at tt and 19.6 dB at ss_cold, close to the 19.7 dB (29/3) of a distortion that follows the input's slope. At 3/64 MHz it is therefore still the gates' tracking distortion and not the method's floor, and it still sets THD at ss_cold. At tt the second and fifth harmonics, which change little with frequency, join it, so the 3/64 record at tt (−84.0 dBc THD) is the best bound on the floor that these runs give.
 
