@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced, cases 48 to 55 came from the same review's reading of the bootstrapped switch, the power work and the drawn array, and case 56 was met while the bootstrapped switch was built. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced, cases 48 to 55 came from the same review's reading of the bootstrapped switch, the power work and the drawn array, and cases 56 to 61 were met while the bootstrapped switch was built. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,28 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - serious
      - Not mended; listed in signoff/pending as sampler_stress. The bootstrapped switch has no pfet at the input. Taking every plate to vref before grounding them, as the bootstrapped switch's controller does, is the fix to try first.
      - make stress (benches/stress.sp) at the three corners and ff, 85 C, 1.71 V; failure note "Sampler pfets over 1.95 V while power-down is entered"
+   * - 57
+     - Bootstrap circuit, first cut: the gate's pull-down cascode, with its gate at vdd, carries the boosted gate less its own source as hold begins, at least vin plus a threshold (over 2 V at the top of the input range), and the boost capacitor's bottom plate goes below vss as tracking starts at low input.
+     - serious
+     - On the branch bootstrapped-switch: the bottom plate is pulled to vss first while the pass pfet still joins the top plate to the gate, so the gate falls with it, and the cascode's pull-down starts about a nanosecond later; a wide nfet holds the bottom plate at vss into the first nanosecond of tracking. The circuit's own stress bench reads 0 ns above 1.95 V at tt, ss_cold, ff_hot and ff, 85 C, 1.71 V after the third attempt.
+     - benches/bootstrap.toml on the branch (bootstrap_stress); failure note "Bootstrapped switch over the stress limit"
+   * - 58
+     - Bootstrapped converter's stress bench on the third circuit: the sampler switches of bits 4 to 6 and 9 stand 2.2 to 2.3 V from gate to input for 5 to 12 ns a run at every corner, which the circuit's own bench, with a stiffer input, did not show. Our reading, not traced, is that the narrowed input nfet leaves the bottom plate behind the input as the input settles from its jump toward vref at the start of tracking.
+     - serious
+     - Not mended; the transmission gates stay the product and the switch is listed in signoff/pending.
+     - stress row on the branch; failure note "Bootstrapped switch over the stress limit"
+   * - 59
+     - Entry with every plate first taken to vref, as the switch's controller does it: entry_plate_min reads -446 mV at tt and -468 mV at ss_cold (-378 mV at ff_hot) on the bootstrapped converter, against -400 mV.
+     - serious
+     - Not traced or mended; the switch is not the product.
+     - entry bench on the branch; failure note "Bootstrapped switch over the stress limit"
+   * - 60
+     - Third bootstrap circuit: its slower gate pull-down keeps the pass pfet on through most of the fall, and ready rises with the gate still at 0.43 to 0.69 V, so the drivers start before the switches are fully off (within the 9 ns budget: the gate is below 0.3 V 6.83 ns after trk falls at ss_cold).
+     - minor
+     - Open on the branch, with the switch.
+     - bootstrap_fall bench on the branch
+   * - 61
+     - The converter's stress bench first read the ready gate's nets inside the core, where a port of the core takes the name of the net outside it, so the gate's four devices were left unread in two runs.
+     - minor
+     - The bench reads ready at the converter's level. The two runs' figures say which devices they left out.
+     - stress bench on the branch

@@ -45,3 +45,15 @@ signoff/sar_comparator.toml judges the layout on its own (DRC in KLayout and Mag
 | offset with no mismatch (mV) | -0.15 | -0.05 | -0.25 |
 
 Before the comparator was drawn, its schematic with wire-load estimates gave 4.36, 9.44 and 2.85 ns for the decision at 0.70 V, 2.06, 3.00 and 1.62 ns at 0.80 V, and 5.10, 5.01 and 5.36 uA. With the first drawn integration capacitors of 5 um by 5 um the decision at 0.70 V took 6.58, 15.71 and 4.11 ns. The extraction gives 153.8 fF of wiring in all, of which 31.3 fF is on intp and 31.4 fF on intn, and 17.3 fF on setb and 17.4 fF on resetb.
+
+## Device stress of the samplers
+
+The stress bench (benches/stress.sp, `make stress`) runs the whole converter through steady frames at +90 and -90 % of full scale, power-down entered in clocks 2 to 7, reset falling in clock 5 and the wake-ups after them, and reads for every device of the samplers the time its Vgs, Vgd or Vds stands above 1.95 V (gate to body counted only while the channel is off), worst device first. It was written for the bootstrapped switch, which is not the product (failure note "Bootstrapped switch over the stress limit"). On the transmission gates it was run at tt only (`signoff sim signoff/brasar.toml stress --corner tt` with the bench of commit 5455617 and the circuits of b0c5ccc, extracted leaves, estimated top-level wiring):
+
+| figure | tt |
+|---|---|
+| worst device, time above 1.95 V (ns) | 31.6, the pfet of bit 7 on side p |
+| peak (V) | 2.11, side p and side n alike |
+| nfets, peak (V) | 1.82 |
+
+Every device that went over is a pfet of bits 9 to 5, whose gate stands at vdd while an entry pulls its plate below vss (failure note "Sampler pfets over 1.95 V while power-down is entered"). ss_cold, ff_hot and ff, 85 C, 1.71 V were not run; at ff_hot the supply alone leaves 60 mV of margin. No row judges this, and signoff/pending lists it as sampler_stress.

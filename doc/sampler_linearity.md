@@ -44,7 +44,21 @@ The 3/64 record at ff_hot was stopped after its first run (576.8 s of CPU) to le
 
 Near Nyquist the third harmonic sets THD and SFDR at every corner, with the fifth next at ss_cold, and every even harmonic lies at −89 dBc or below. The fundamental is 0.96 to 0.97 of the input's 1337 mV, which is the arrays' attenuation. From 29/64 to 3/64 MHz the third harmonic falls by 19.5 dB at tt and 19.6 dB at ss_cold, close to the 19.7 dB (29/3) of a distortion that follows the input's slope. At 3/64 MHz it is therefore still the gates' tracking distortion and not the method's floor, and it still sets THD at ss_cold. At tt the second and fifth harmonics, which change little with frequency, join it, so the 3/64 record at tt (−84.0 dBc THD) is the best bound on the floor that these runs give.
 
-The near-Nyquist distortion at ss_cold is the tracking distortion of the gates, and it is what the bootstrapped switch must remove. Its figures will stand beside these, from the same bench and target.
+The near-Nyquist distortion at ss_cold is the tracking distortion of the gates, and it is what the bootstrapped switch must remove.
+
+### Bootstrapped switch
+
+The same bench and script on the bootstrapped converter of the branch bootstrapped-switch, with the bootstrap circuit's third attempt (schematic) and every other leaf extracted, nominal devices, one record a corner by `python3 -m brasar.linearity run --corners CORNER --records 29 --runs 4 --frames 16 --jobs 2` (the command that `make linearity` runs) on commits eaeee3a (ss_cold) and e0f0dc1 (tt, ff_hot) of the branch bs-linearity, whose circuits are the same.
+
+| corner | fin (MHz) | fundamental (mV) | H3 (dBc) | THD (dBc) | SFDR (dB) | H2 (dBc) | H5 (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 29/64 | 1287.2 | -83.5 | -82.7 | 83.5 | -118.1 | -93.3 |
+| ss_cold | 29/64 | 1294.7 | -81.2 | -79.8 | 81.2 | -117.1 | -88.8 |
+| ff_hot | 29/64 | 1277.4 | -79.2 | -79.0 | 79.2 | -102.2 | -98.4 |
+
+Near Nyquist the switch lowers THD by 12.2 dB at tt, 19.7 dB at ss_cold, where the gates were worst, and 4.5 dB at ff_hot, so its spread over the corners is 3.7 dB where the gates' was 14.4 dB. Its third harmonic at ss_cold is near the gates' own at 3/64 MHz, where the gates' figure was still their tracking distortion, so the switch's figure is close to what this method can resolve; the 3/64 MHz records of the switch were not run. The switch is not the product, because it misses its stress row (failure note "Bootstrapped switch over the stress limit"), so the datasheet carries the gates' figures.
+
+Each run of the switch's records took 695 to 754 s of CPU and 774 to 910 s of wall time with four to eight other ngspice runs on the machine.
 
 ## Run time
 
