@@ -52,13 +52,14 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) extracted from its layout, and estimated loads for the wires between the leaves ("extracted leaves, estimated top-level wiring"). The comparator's own figures are from its extracted netlist, and each leaf's own row from that leaf extracted with its loads ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the six leaf configurations (through `make check`) on a clean clone of commit 09c7138. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) extracted from its layout, and estimated loads for the wires between the leaves ("extracted leaves, estimated top-level wiring"). The comparator's own figures are from its extracted netlist, and each leaf's own row from that leaf extracted with its loads ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the six leaf configurations (through `make check`) on a clean clone of commit 1c89fc3. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
 | dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | extracted leaves, estimated top-level wiring | convert |
 | first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, estimated top-level wiring | convert |
 | wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, estimated top-level wiring | convert |
+| first_code_after_reset (rst_n low 2 us from the operating point, -90 and +90 %, first minus third code, the project's own row) | ±1 LSB | 0, 0 | 0, -1 | 0, 0 | extracted leaves, estimated top-level wiring | reset_release |
 | function_error | 3 LSB | 1 | | | extracted leaves, estimated top-level wiring | function |
 | function_clocks | 13 | 13 | | | extracted leaves, estimated top-level wiring | function |
 | active_current | 150 uA | 44.4 | | | extracted leaves, estimated top-level wiring | power |
@@ -89,13 +90,15 @@ Every converter figure below is from transistors with the controller in the loop
 
 Five planted faults are caught in the same run. A vcm pull-down whose drain sits on a stray net vcm_pd, in the schematic and the drawing alike, fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
 
+A bootstrapped sampling switch was built in place of the transmission gates, with its own controller phase, stress and reset benches, and run through the converter's rows. It misses its stress row after three recorded attempts, and entry_plate_min at tt and ss_cold, so the gates stay the product and the switch is kept on the branch bootstrapped-switch (the failure note "Bootstrapped switch over the stress limit", and bootstrapped_switch and sar_bootstrap in signoff/pending). Its held sample near Nyquist reads -79.8 dBc of THD at ss_cold against the gates' -60.1 dBc THD at ss_cold (Sampler linearity note). The same stress bench on the gates finds their pfets above 1.95 V for 31.6 ns at tt while power-down is entered, which no row judges yet (failure note "Sampler pfets over 1.95 V while power-down is entered", sampler_stress in signoff/pending).
+
 With the vcm block drawn, each top plate carries about 28 fF more to vss (ctop_p_ff 239.6 against 211.2 fF at tt, from the model's block runs), and entry_plate_min at ff_hot moved from -367 to -324 mV. The vcm divider's resistors were shortened for the drawn load, so the active current rose from 42.8 to 44.4 uA at tt, and the drawn buffers' 733 extracted capacitors make a converter run about a fifth slower with the same codes. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 
-The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, the array's drawing and its coupling in the DAC array layout note, and the controller's flow in the Controller flow note. The model's gain term, the comparator's kickback against the drivers, and the agreement at codes 128 and 896 before and after it are in the Real-number model note, and the servo over every code, its study of the simulator's noise and its trial over codes 480 to 544 in the Servo over every code note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the full run of the servo over every code and a bootstrapped sampling switch, stands in signoff/pending.
+The block benches and their figures are in the Block benches note, the block benches at the crossings of the corners in the Crossings note, the fixed-seed mismatch runs of the two capacitor arrays and of the converter in the Mismatch note, the model and its block runs in the Real-number model note, the array's drawing and its coupling in the DAC array layout note, and the controller's flow in the Controller flow note. The model's gain term, the comparator's kickback against the drivers, and the agreement at codes 128 and 896 before and after it are in the Real-number model note, and the servo over every code, its study of the simulator's noise and its trial over codes 480 to 544 in the Servo over every code note. The held-sample distortion of both switches is in the Sampler linearity note. The brasar datasheet gathers the figures for the IP's users. The specification's later work, the full run of the servo over every code and a bootstrapped sampling switch as the product, stands in signoff/pending.
 
 ## Layout
 
-Every leaf is drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The wires between the leaves are not drawn. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit 09c7138.
+Every leaf is drawn, each by one short klayout.db script in layout/ that shares the drawing primitives of layout/primitives.py, and each is signed off on its own by a configuration of kind analog at the three corners: DRC in KLayout and Magic, LVS, extraction and one row on that block alone. `make layout` writes build/layout/CELL.gds for every leaf, and `make layout-plot` redraws the pictures in doc/. The wires between the leaves are not drawn. The sizes, areas, wiring and rows below are signoff's figures from CI's run of commit 1c89fc3.
 
 | cell | size (um) | area (um²) | extracted wiring (fF) | matching | its own row |
 |---|---|---|---|---|---|
@@ -161,13 +164,14 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 | make agreement | the agreement bench at codes 128 and 896 at tt, ss_cold and ff_hot (benches/agreement.toml) | Real-number model note |
 | make servo-full | the servo at N = 6 over codes SERVO_FIRST to SERVO_LAST (1 to 1023) at tt on the extracted converter in SERVO_RANGES (8) ngspice runs at once, then the model's servo at N = 10 over the same codes (benches/servo.toml) | Servo over every code note |
 | make linearity | the sampler linearity bench's records, 29/64 and 3/64 MHz at -1 dBFS, at tt, ss_cold and ff_hot, each record in four ngspice runs of 16 frames (benches/linearity.toml) | Sampler linearity note |
+| make stress | the stress bench (time above 1.95 V on the samplers' devices through frames, entries, a reset and wake-ups) at tt, ss_cold, ff_hot and ff, 85 C, 1.71 V | Block benches note |
 | make plots | the runs behind the datasheet's curves, then its pictures in doc/ (needs matplotlib: pip install -e '.[plots]') | brasar datasheet |
 | make layout-plot | the pictures of the drawn leaves | doc/*_layout.png |
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, the full run of the servo over every code and the bootstrapped switch, which no row of any configuration judges yet, the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note), and CI's time against its 30-minute aim.
+The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, the full run of the servo over every code and the bootstrapped switch with its circuit not drawn, which no row of the product judges, the samplers' stress in power-down entries, which no row judges yet, the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note), and CI's time against its 30-minute aim.
 
-A whole .ci/run took 2927 s of wall time and 16136 s of CPU on a clean clone of commit 09c7138 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. That is over the 30 minutes that CI aims at, and the cause is mostly the machine: with eight runs at once, by ngspice's own elapsed time a run, the convert runs took 343 to 382 s, where the record of commit e695838 on an earlier session's machine read 85 to 126 s with six at once, against a ceiling of 180 s in the plan (the bench's own limit is 10 minutes). On this machine function took 367 s, power 286 s, overrange 264 s, entry 133 to 144 s, powerdown 135 s, and the transistor servo 748 to 757 s a corner over its six runs. A model run took 67.6 s of CPU on average, 45.9 s for its block runs (24.0 s of it the kickback search) and 21.7 s for the servo's Icarus runs, over its 91 runs. The three planted faults of signoff/brasar.toml took 262 s, and each leaf configuration, with its DRC, LVS, extraction, row and layout fault, took a minute or two. The miss stands in signoff/pending (ci_time).
+A whole .ci/run took 2813 s of wall time and 15878 s of CPU on a clean clone of commit 1c89fc3 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. On the same machine one convert run at ss_cold and +90 %, alone, took 300.9 s of ngspice time (298.6 s of analysis, 305.1 s of user time for the whole `signoff sim` call, commit b0c5ccc, whose circuits CI's commit keeps), which is this machine's speed reference. CI's CPU is held under 65 times it, 19,560 s here, so that two cores of a slower machine of this kind finish inside CI's 120 minutes; this run used 52.8 times. That is still over the 30 minutes of wall time that CI aims at, listed in signoff/pending (ci_time). With eight runs at once, by ngspice's own elapsed time a run, the convert runs took 301 to 447 s, function 318 s, power 209 s, overrange 247 s, entry 122 to 132 s, powerdown 107 s, reset_release 140 to 151 s, and the transistor servo 686 to 711 s a corner over its six runs. A model run took 64.6 s of CPU on average over its 91 runs. On an earlier session's machine, the record of commit e695838 read 85 to 126 s a convert run with six at once.
 
-Drawing the arrays, samplers and drivers cost the converter benches nothing measurable, and drawing the buffers made a convert run about a fifth slower. One convert run at ss_cold and +90 %, alone on the machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count. With the buffers drawn, two convert runs side by side at tt and +90 % on a loaded machine took 208.6 s with the buffers' schematic and 249.7 s with their merged extraction, with the same codes and 17667 and 17448 timepoints. The extraction keeps the schematic's 198 devices but adds 733 capacitors, 434 of them between signal nets, and cost is never cut by dropping them. The drawn vcm block cost nothing measurable in the same way (188.7 s with its schematic, 182.5 s drawn).
+Drawing the arrays, samplers and drivers cost the converter benches nothing measurable, and drawing the buffers made a convert run about a fifth slower. One convert run at ss_cold and +90 %, alone on an earlier session's machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count. With the buffers drawn, two convert runs side by side at tt and +90 % on a loaded machine took 208.6 s with the buffers' schematic and 249.7 s with their merged extraction, with the same codes and 17667 and 17448 timepoints. The extraction keeps the schematic's 198 devices but adds 733 capacitors, 434 of them between signal nets, and cost is never cut by dropping them. The drawn vcm block cost nothing measurable in the same way (188.7 s with its schematic, 182.5 s drawn).

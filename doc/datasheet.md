@@ -86,6 +86,8 @@ Every converter figure holds the limit at each corner named. The runs are listed
 | over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, estimated top-level wiring | [CI] overrange |
 | over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, estimated top-level wiring | [CI] overrange |
 | lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -311 | -286 | -324 | -400 mV (the project's row) | extracted leaves, estimated top-level wiring | [CI] entry |
+| first code after reset | rst_n low 2 µs from power-up with pd low, -90 and +90 %, first minus third code (LSB) | 0, 0 | 0, -1 | 0, 0 | ±1 LSB (the project's row) | extracted leaves, estimated top-level wiring | [CI] reset_release |
+| sampler device stress | longest time above 1.95 V of Vgs, Vgd or Vds on any sampler device through frames, entries, a reset and wake-ups (ns) | 31.6 | not run | not run | 0 (no row yet) | extracted leaves, estimated top-level wiring | [stress] |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, the shift of its threshold by its kickback against the DAC drivers, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
 
@@ -173,6 +175,10 @@ bottom plates     code |input| vss ------ ... -------|input------
 
 While asleep no node floats. Every bottom plate is at vss through its driver, both top plates and vcm are pulled to vss, the divider is off at both ends, the comparator is held in reset, the samplers are off and only their leakage loads the inputs (see the input current under Electrical characteristics), and the clock stops in the first stage of the clock buffer.
 
+### Device stress in an entry
+
+When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain for a few nanoseconds an entry, 31.6 ns over the stress bench's six entries and one reset at tt, above the 1.95 V that the 1.8 V devices are held to. This is not mended and is listed as open.
+
 ### Clock around power-down
 
 The controller sees pd only on clock edges, so clk must keep running after pd rises until the entry is complete: at least until the falling edge F2 that follows the second rising edge with pd high (three clock periods after pd rises are always enough). The first rising edge after pd falls is R, so no extra edges are needed to wake up. The power-down current is specified with clk running at the pin, which is the worse case, since the gate leaves only the first stage of the clock buffer switching. Every bench keeps clk running while asleep, so a clock stopped during the sleep has not been simulated, although nothing inside sees a clock edge then.
@@ -246,11 +252,12 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 
 | run | command | what it holds |
 |---|---|---|
-| [CI] | `.ci/run` on a clean clone of commit 09c7138 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
+| [CI] | `.ci/run` on a clean clone of commit 1c89fc3 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
 | [plots] | `make plots` on commit 85e11e4: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
 | [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
 | [crossings] | `make crossings` on commit 85e11e4 | the block benches at the crossings of the corners, recorded in the Crossings note |
 | [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |
 | [mid-range] | `signoff sim signoff/brasar.toml convert --corner tt --at vin_frac=0` on commit b0c5ccc | the input current converting at mid-range |
+| [stress] | `signoff sim signoff/brasar.toml stress --corner tt` with the bench of commit 5455617 on the circuits of b0c5ccc | the samplers' device stress, recorded in the Block benches note |
 | [linearity] | `make linearity SWEEP_JOBS=3` on commit 88d4c60, whose circuits are those of b0c5ccc | the held-sample distortion, recorded in the Sampler linearity note |
