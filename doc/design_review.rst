@@ -288,9 +288,9 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - Not yet changed: the low bits' coupling is to be evened out at the next redraw of the array, or the systematic carry DNL stated in the datasheet from the full servo.
      - servo over every code, DNL at every major carry (later work); DAC array layout note, section Open points
    * - 56
-     - Sampler pfets in power-down entries. The stress bench written for the bootstrapped switch, run on the transmission gates at tt, read 31.6 ns above 1.95 V on the pfets of bits 9 to 5, peak 2.11 V: an entry pulls bottom plates to about -0.31 V while a pfet's gate is at vdd. At ff_hot a plate 60 mV below vss is enough.
+     - Sampler pfets in power-down entries. The stress bench written for the bootstrapped switch, run on the transmission gates at tt, read 31.6 ns above 1.95 V on the pfets of bits 9 to 5, peak 2.11 V, and 39.0 ns at ff_hot (2.21 V): an entry pulls bottom plates to about -0.31 V while a pfet's gate is at vdd. At ff_hot a plate 60 mV below vss is enough.
      - serious
-     - Not mended; listed in signoff/pending as sampler_stress. The bootstrapped switch has no pfet at the input. Taking every plate to vref before grounding them, as the bootstrapped switch's controller does, is the fix to try first.
+     - Not mended; listed in signoff/pending as sampler_stress. The bootstrapped switch has no pfet at the input. Taking every plate to vref before grounding them, as the bootstrapped switch's controller does, is one fix to try once its own entry kick (row 59) is traced.
      - make stress (benches/stress.sp) at the three corners and ff, 85 C, 1.71 V; failure note "Sampler pfets over 1.95 V while power-down is entered"
    * - 57
      - Bootstrap circuit, first cut: the gate's pull-down cascode, with its gate at vdd, carries the boosted gate less its own source as hold begins, at least vin plus a threshold (over 2 V at the top of the input range), and the boost capacitor's bottom plate goes below vss as tracking starts at low input.

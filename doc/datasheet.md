@@ -87,7 +87,7 @@ Every converter figure holds the limit at each corner named. The runs are listed
 | over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, estimated top-level wiring | [CI] overrange |
 | lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -311 | -286 | -324 | -400 mV (the project's row) | extracted leaves, estimated top-level wiring | [CI] entry |
 | first code after reset | rst_n low 2 µs from power-up with pd low, -90 and +90 %, first minus third code (LSB) | 0, 0 | 0, -1 | 0, 0 | ±1 LSB (the project's row) | extracted leaves, estimated top-level wiring | [CI] reset_release |
-| sampler device stress | longest time above 1.95 V of Vgs, Vgd or Vds on any sampler device through frames, entries, a reset and wake-ups (ns) | 31.6 | not run | not run | 0 (no row yet) | extracted leaves, estimated top-level wiring | [stress] |
+| sampler device stress | longest time above 1.95 V of Vgs, Vgd or Vds on any sampler device through frames, entries, a reset and wake-ups (ns) | 31.6 | 8.2 | 39.0 | 0 (no row yet) | extracted leaves, estimated top-level wiring | [stress] |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, the shift of its threshold by its kickback against the DAC drivers, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
 
@@ -112,8 +112,8 @@ The samplers' tracking distortion is read on the held analog sample (top_n − t
 |---|---|---|---|---|
 | 29/64 MHz (453 kHz) | THD (dBc) | −70.5 | −60.1 | −74.5 |
 | 29/64 MHz | SFDR (dB) | 70.8 | 60.6 | 75.7 |
-| 3/64 MHz (46.9 kHz) | THD (dBc) | −84.0 | −79.1 | not run |
-| 3/64 MHz | SFDR (dB) | 88.4 | 80.2 | not run |
+| 3/64 MHz (46.9 kHz) | THD (dBc) | −84.0 | −79.1 | −78.7 |
+| 3/64 MHz | SFDR (dB) | 88.4 | 80.2 | 81.4 |
 
 Near Nyquist at ss_cold the gates' distortion alone holds SNDR to about 60 dB, below the 62 dB of an ideal 10-bit quantizer.
 
@@ -177,7 +177,7 @@ While asleep no node floats. Every bottom plate is at vss through its driver, bo
 
 ### Device stress in an entry
 
-When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain for a few nanoseconds an entry, 31.6 ns over the stress bench's six entries and one reset at tt, above the 1.95 V that the 1.8 V devices are held to. This is not mended and is listed as open.
+When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain at tt and 2.21 V at ff_hot for a few nanoseconds an entry, 31.6 and 39.0 ns over the stress bench's six entries and one reset, above the 1.95 V that the 1.8 V devices are held to. This is not mended and is listed as open.
 
 ### Clock around power-down
 
@@ -259,5 +259,5 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 | [crossings] | `make crossings` on commit 85e11e4 | the block benches at the crossings of the corners, recorded in the Crossings note |
 | [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |
 | [mid-range] | `signoff sim signoff/brasar.toml convert --corner tt --at vin_frac=0` on commit b0c5ccc | the input current converting at mid-range |
-| [stress] | `signoff sim signoff/brasar.toml stress --corner tt` with the bench of commit 5455617 on the circuits of b0c5ccc | the samplers' device stress, recorded in the Block benches note |
-| [linearity] | `make linearity SWEEP_JOBS=3` on commit 88d4c60, whose circuits are those of b0c5ccc | the held-sample distortion, recorded in the Sampler linearity note |
+| [stress] | `make stress SWEEP_JOBS=3` on commit cbafd9c, whose circuits are those of b0c5ccc | the samplers' device stress, recorded in the Block benches note |
+| [linearity] | `make linearity SWEEP_JOBS=3` on commit 88d4c60, and the 3/64 MHz record at ff_hot again on commit 29ea4cc, whose circuits are those of b0c5ccc | the held-sample distortion, recorded in the Sampler linearity note |

@@ -39,8 +39,9 @@ Transmission gates, extracted leaves with estimated top-level wiring, nominal de
 | ff_hot | 29/64 | 1277.5 | -75.7 | -74.5 | 75.7 | -89.4 | -81.7 |
 | tt | 3/64 | 1287.3 | -90.3 | -84.0 | 88.4 | -90.9 | -88.4 |
 | ss_cold | 3/64 | 1295.2 | -80.2 | -79.1 | 80.2 | -92.4 | -87.3 |
+| ff_hot | 3/64 | 1277.7 | -84.5 | -78.7 | 81.4 | -89.4 | -81.4 |
 
-The 3/64 record at ff_hot was stopped after its first run (576.8 s of CPU) to leave the machine to CI and the bootstrapped switch's records, so it has no row here; the floor is bounded at tt and ss_cold.
+The 3/64 record at ff_hot was stopped after its first run to leave the machine to CI, and was run again whole later on the same circuits (commit 29ea4cc, `python3 -m brasar.linearity run --corners ff_hot --records 3 --runs 4 --frames 16 --jobs 2`, the command that `make linearity` runs; 487 to 540 s of CPU a run). There the fifth harmonic (-81.4 dBc) sets SFDR and the second (-89.4 dBc) adds to THD; the fifth reads -81.7 dBc at 29/64 MHz as well, so at ff_hot the low-frequency figure is set by a distortion that does not come from tracking. Its source has not been traced.
 
 Near Nyquist the third harmonic sets THD and SFDR at every corner, with the fifth next at ss_cold, and every even harmonic lies at −89 dBc or below. The fundamental is 0.96 to 0.97 of the input's 1337 mV, which is the arrays' attenuation. From 29/64 to 3/64 MHz the third harmonic falls by 19.5 dB at tt and 19.6 dB at ss_cold, close to the 19.7 dB (29/3) of a distortion that follows the input's slope. At 3/64 MHz it is therefore still the gates' tracking distortion and not the method's floor, and it still sets THD at ss_cold. At tt the second and fifth harmonics, which change little with frequency, join it, so the 3/64 record at tt (−84.0 dBc THD) is the best bound on the floor that these runs give.
 
