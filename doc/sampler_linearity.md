@@ -49,17 +49,19 @@ The near-Nyquist distortion at ss_cold is the tracking distortion of the gates, 
 
 ### Bootstrapped switch
 
-The same bench and script on the bootstrapped converter of the branch bootstrapped-switch, with the bootstrap circuit's third attempt (schematic) and every other leaf extracted, nominal devices, one record a corner by `python3 -m brasar.linearity run --corners CORNER --records 29 --runs 4 --frames 16 --jobs 2` (the command that `make linearity` runs) on commits eaeee3a (ss_cold) and e0f0dc1 (tt, ff_hot) of the branch bs-linearity, whose circuits are the same.
+The same bench and script on the bootstrapped converter of the branch bootstrapped-switch, with the bootstrap circuit's third attempt (schematic) and every other leaf extracted, nominal devices, one record a corner by `python3 -m brasar.linearity run --corners CORNER --records 29 --runs 4 --frames 16 --jobs 2` (the command that `make linearity` runs) on commits eaeee3a (ss_cold) and e0f0dc1 (tt, ff_hot) of the branch bs-linearity, whose circuits are the same, and the 3/64 MHz records at tt and ss_cold on e0f0dc1 with four runs at once.
 
 | corner | fin (MHz) | fundamental (mV) | H3 (dBc) | THD (dBc) | SFDR (dB) | H2 (dBc) | H5 (dBc) |
 |---|---|---|---|---|---|---|---|
 | tt | 29/64 | 1287.2 | -83.5 | -82.7 | 83.5 | -118.1 | -93.3 |
 | ss_cold | 29/64 | 1294.7 | -81.2 | -79.8 | 81.2 | -117.1 | -88.8 |
 | ff_hot | 29/64 | 1277.4 | -79.2 | -79.0 | 79.2 | -102.2 | -98.4 |
+| tt | 3/64 | 1287.4 | -82.3 | -81.9 | 82.3 | -121.7 | -95.8 |
+| ss_cold | 3/64 | 1295.4 | -82.1 | -81.6 | 82.1 | -121.0 | -95.1 |
 
-Near Nyquist the switch lowers THD by 12.2 dB at tt, 19.7 dB at ss_cold, where the gates were worst, and 4.5 dB at ff_hot, so its spread over the corners is 3.7 dB where the gates' was 14.4 dB. Its third harmonic at ss_cold is near the gates' own at 3/64 MHz, where the gates' figure was still their tracking distortion, so the switch's figure is close to what this method can resolve; the 3/64 MHz records of the switch were not run. The switch is not the product, because it misses its stress row (failure note "Bootstrapped switch over the stress limit"), so the datasheet carries the gates' figures.
+Near Nyquist the switch lowers THD by 12.2 dB at tt, 19.7 dB at ss_cold, where the gates were worst, and 4.5 dB at ff_hot, so its spread over the corners is 3.7 dB where the gates' was 14.4 dB. At 3/64 MHz the switch reads -81.9 and -81.6 dBc of THD at tt and ss_cold, about what it reads near Nyquist, so its third harmonic of about -82 dBc does not come from tracking, and at tt the gates read lower there (-84.0 dBc). Its source, the method or a static part of the switch such as the charge its gates draw from the input, has not been traced. The switch is not the product, because it misses its stress row (failure note "Bootstrapped switch over the stress limit"), so the datasheet carries the gates' figures.
 
-Each run of the switch's records took 695 to 754 s of CPU and 774 to 910 s of wall time with four to eight other ngspice runs on the machine.
+Each run of the switch's records took 631 to 754 s of CPU with three to eight other ngspice runs on the machine (774 to 910 s of wall time for the 29/64 MHz records).
 
 ## Run time
 

@@ -60,6 +60,7 @@ The entry's miss is new with the switch's controller, which takes every plate to
 | active current at tt | 44.4 uA | 40.1 uA |
 | power-down current at tt and 85 C | 0.0088 uA | 0.035 uA |
 | held sample near Nyquist, THD at tt / ss_cold / ff_hot (Sampler linearity note) | -70.5 / -60.1 / -74.5 dBc | -82.7 / -79.8 / -79.0 dBc |
+| held sample at 3/64 MHz, THD at tt / ss_cold / ff_hot | -84.0 / -79.1 / -78.7 dBc | -81.9 / -81.6 dBc / not run |
 
 With the plates taken to vref before every tracking phase, each input sinks the arrays' charge every frame, as planned, and the divider is on for one clock instead of one and a half, which lowers the active current.
 
