@@ -49,7 +49,7 @@ The near-Nyquist distortion at ss_cold is the tracking distortion of the gates, 
 
 ### Bootstrapped switch
 
-The same bench and script on the bootstrapped converter of the branch bootstrapped-switch, with the bootstrap circuit's third attempt (schematic) and every other leaf extracted, nominal devices, one record a corner by `python3 -m brasar.linearity run --corners CORNER --records 29 --runs 4 --frames 16 --jobs 2` (the command that `make linearity` runs) on commits eaeee3a (ss_cold) and e0f0dc1 (tt, ff_hot) of the branch bs-linearity, whose circuits are the same, and the 3/64 MHz records at tt and ss_cold on e0f0dc1 with four runs at once.
+The same bench and script on the bootstrapped converter of the branch bootstrapped-switch, with the bootstrap circuit's third attempt (schematic) and every other leaf extracted, nominal devices, one record a corner by `python3 -m brasar.linearity run --corners CORNER --records 29 --runs 4 --frames 16 --jobs 2` (the command that `make linearity` runs) on commits eaeee3a (ss_cold) and e0f0dc1 (tt, ff_hot) of the branch bootstrapped-switch, whose circuits are the same, and the 3/64 MHz records at tt and ss_cold on e0f0dc1 with four runs at once.
 
 | corner | fin (MHz) | fundamental (mV) | H3 (dBc) | THD (dBc) | SFDR (dB) | H2 (dBc) | H5 (dBc) |
 |---|---|---|---|---|---|---|---|
