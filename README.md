@@ -90,7 +90,7 @@ Every converter figure below is from transistors with the controller in the loop
 
 Five planted faults are caught in the same run. A vcm pull-down whose drain sits on a stray net vcm_pd, in the schematic and the drawing alike, fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
 
-A bootstrapped sampling switch was built in place of the transmission gates, with its own controller phase, stress and reset benches, and run through the converter's rows. It misses its stress row after three recorded attempts, and entry_plate_min at tt and ss_cold, so the gates stay the product and the switch is kept on the branch bootstrapped-switch (the failure note "Bootstrapped switch over the stress limit", and bootstrapped_switch and sar_bootstrap in signoff/pending). Its held sample near Nyquist reads -79.8 dBc of THD at ss_cold against the gates' -60.1 dBc THD at ss_cold (Sampler linearity note). The same stress bench on the gates finds their pfets above 1.95 V for 31.6, 8.2 and 39.0 ns at tt, ss_cold and ff_hot while power-down is entered, which no row judges yet (failure note "Sampler pfets over 1.95 V while power-down is entered", sampler_stress in signoff/pending).
+A bootstrapped sampling switch was built in place of the transmission gates, with its own controller phase, stress and reset benches, and run through the converter's rows. It misses its stress row after three recorded attempts, and entry_plate_min at tt and ss_cold, so the gates stay the product and the switch is kept on the branch bootstrapped-switch (the failure note "Bootstrapped switch over the stress limit", and bootstrapped_switch and sar_bootstrap in signoff/pending). Its held sample near Nyquist reads -79.8 dBc of THD at ss_cold against the gates' -60.1 dBc THD at ss_cold (Sampler linearity note). The same stress bench on the gates finds their pfets above 1.95 V for 31.6, 8.2 and 39.0 ns at tt, ss_cold and ff_hot while power-down is entered; the DAC drivers' nfets and pfets on the same plates see the same gate-to-plate voltage and are not read by the bench. No row judges this yet (failure note "Sampler pfets over 1.95 V while power-down is entered", sampler_stress in signoff/pending).
 
 With the vcm block drawn, each top plate carries about 28 fF more to vss (ctop_p_ff 239.6 against 211.2 fF at tt, from the model's block runs), and entry_plate_min at ff_hot moved from -367 to -324 mV. The vcm divider's resistors were shortened for the drawn load, so the active current rose from 42.8 to 44.4 uA at tt, and the drawn buffers' 733 extracted capacitors make a converter run about a fifth slower with the same codes. The capacitor-only midscale DNL misses the 0.20 LSB that the midscale DNL budget gives the capacitors in the recorded `make mismatch` (+0.234 LSB at ff_hot, listed in signoff/pending), while the array's own row at 0.25 LSB and the converter's rows dnl_511 and dnl_512 are met.
 

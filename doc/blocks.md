@@ -55,4 +55,4 @@ The stress bench (benches/stress.sp, `make stress`) runs the whole converter thr
 | worst device, time above 1.95 V (ns) | 31.6 | 8.2 | 39.0 | 5.7 |
 | peak (V) | 2.11 | 2.00 | 2.21 | 2.01 |
 
-Every device that went over at tt is a pfet of bits 9 to 5, whose gate stands at vdd while an entry pulls its plate below vss (failure note "Sampler pfets over 1.95 V while power-down is entered"). It is worst at ff_hot, where vdd is 1.89 V and entry_plate_min reads -324 mV. No row judges this, and signoff/pending lists it as sampler_stress.
+Every device that went over at tt is a pfet of bits 9 to 5, whose gate stands at vdd while an entry pulls its plate below vss; the same gate-to-plate voltage stands on that bit's DAC driver nfet and pfet, whose gates are at vdd too, and the bench does not read the drivers (failure note "Sampler pfets over 1.95 V while power-down is entered"). It is worst at ff_hot, where vdd is 1.89 V and entry_plate_min reads -324 mV. No row judges this, and signoff/pending lists it as sampler_stress.

@@ -177,7 +177,7 @@ While asleep no node floats. Every bottom plate is at vss through its driver, bo
 
 ### Device stress in an entry
 
-When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain at tt and 2.21 V at ff_hot for a few nanoseconds an entry, 31.6 and 39.0 ns over the stress bench's six entries and one reset, above the 1.95 V that the 1.8 V devices are held to. This is not mended and is listed as open.
+When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain at tt and 2.21 V at ff_hot for a few nanoseconds an entry, 31.6 and 39.0 ns over the stress bench's six entries and one reset, above the 1.95 V that the 1.8 V devices are held to. The same voltage stands between the plate and the gates of that bit's DAC driver nfet and pfet, both at vdd then, which the stress bench does not read. This is not mended and is listed as open.
 
 ### Clock around power-down
 
