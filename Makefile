@@ -115,10 +115,14 @@ stress: rtl layout extracted
 
 # The convert bench at the input common-mode extremes and +-90 %, where the comparator
 # decides at its lowest and highest common mode, and at the crossing where the samplers
-# leak most, for the input current.
+# leak most, for the input current; then the first conversion after a long reset there.
 common-mode: rtl layout extracted
+	status=0; \
 	$(CPU_TIME) signoff sim benches/crossings.toml convert --corner ss_cold,ff_hot,ff_hot_low_supply \
-	  --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j $(SWEEP_JOBS) --out $(BUILD)/crossings/common_mode
+	  --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j $(SWEEP_JOBS) --out $(BUILD)/crossings/common_mode || status=1; \
+	$(CPU_TIME) signoff sim benches/crossings.toml reset_release --corner ss_cold,ff_hot,ff_hot_low_supply \
+	  --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j $(SWEEP_JOBS) --out $(BUILD)/crossings/common_mode_reset || status=1; \
+	exit $$status
 
 mismatch: rtl layout extracted
 	status=0; \

@@ -69,8 +69,10 @@ module sar_ctrl (
   end
 
   // RISING EDGE
-  // Reset lands in the first step of an entry, which is safe from any state
-  // and needs no clock edge.
+  // Reset lands in tracking, as every frame starts: samplers on, drivers off,
+  // top plates held at vcm by the short, the top switches and the divider.
+  // Like the end of a frame it is safe from any state, it needs no clock edge,
+  // and no node floats however long rst_n stays low.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       halted     <= 1'b1;
@@ -85,7 +87,7 @@ module sar_ctrl (
       n_lo       <= '0;
       data       <= '0;
       valid      <= 1'b0;
-      edge_rise  <= 4'b0100;
+      edge_rise  <= 4'b0110;
     end else begin
       halted     <= halted_next;
       grounded   <= grounded_next;
@@ -122,14 +124,16 @@ module sar_ctrl (
   end
 
   // SWITCH CONTROLS
-  // Entry by power-down or reset goes through tracking first. The samplers
+  // Entry by power-down goes through tracking first. The samplers
   // take the bottom plates back to the input while the short brings both top
   // plates to the common mode, at the samplers' pace. The next rising edge
   // that sees pd grounds the bottom plates, and the pull-downs close on the
   // falling edge after it. Grounding the bottom plates straight from a DAC
   // code would drop one top plate by up to 1.4 V within a nanosecond and
-  // kick the plates held at vss below vss. A rising edge can only open the
-  // pull-downs.
+  // kick the plates held at vss below vss. Reset leaves the bottom plates
+  // at the input, so if pd is high at its release, the first edge grounds
+  // them and opens the top switches together. A rising edge can only open
+  // the pull-downs.
   assign after_rise = {halted_next && pdn,
                        halted_next || count_next <= 1,
                        !halted_next && count_next <= 1,

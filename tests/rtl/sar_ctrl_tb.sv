@@ -117,6 +117,15 @@ module sar_ctrl_tb;
     check(pdn === 1'b0 && idle === 1'b0 && cmp_rst === 1'b1, {where, ": pull-downs open, clock not gated"});
   endtask
 
+  // Reset: tracking as in clock 0, with the samplers, short, top switches and
+  // divider on, drivers off, pull-downs open and the comparator in reset.
+  task automatic check_reset_state(input string where);
+    check(trk === 1'b1 && shrt === 1'b1 && top === 1'b1 && vcm === 1'b1 && cmp === 1'b0,
+          {where, ": samplers on, short, top switches and divider on"});
+    check(p_hi === '0 && p_lo === '0 && n_hi === '0 && n_lo === '0, {where, ": drivers off"});
+    check(pdn === 1'b0 && idle === 1'b0 && cmp_rst === 1'b1, {where, ": pull-downs open, clock not gated"});
+  endtask
+
   // From the first rising edge that sees pd: one clock at the input,
   // bottom plates to vss on the next rising edge, pull-downs half a clock later.
   task automatic check_grounding(input string where);
@@ -133,6 +142,7 @@ module sar_ctrl_tb;
     #0.5;
     check(trk === 1'b0 && shrt === 1'b1 && p_lo === '1 && n_lo === '1 && p_hi === '0 && n_hi === '0,
           {where, ": bottom plates to vss on the next rising edge"});
+    check(top === 1'b0 && vcm === 1'b0, {where, ": top switches and divider open"});
     check(pdn === 1'b0, {where, ": pull-downs wait half a clock"});
     @(negedge clk);
     #0.5;
@@ -177,10 +187,10 @@ module sar_ctrl_tb;
   initial begin
     rst_n = 1'b0;
     #1;
-    check_return_to_input("reset at power-up");
+    check_reset_state("reset at power-up");
     check(!$isunknown(outputs), "no unknown output in reset");
     #(3 * PERIOD);
-    check_return_to_input("reset held");
+    check_reset_state("reset held");
     @(negedge clk);
     rst_n = 1'b1;
     watching = 1'b1;
@@ -243,7 +253,7 @@ module sar_ctrl_tb;
       #(1 + 11 * (clock_of_entry % 7));
       rst_n = 1'b0;
       #0.1;
-      check_return_to_input($sformatf("reset in clock %0d", clock_of_entry));
+      check_reset_state($sformatf("reset in clock %0d", clock_of_entry));
       check(!valid && data === '0, $sformatf("reset in clock %0d: result cleared", clock_of_entry));
       #100;
       @(negedge clk);
@@ -257,8 +267,8 @@ module sar_ctrl_tb;
     end
 
     // RESET PULSES WHILE ASLEEP
-    // The clock gate opens for the pulse and closes again once the bottom
-    // plates are grounded and the pull-downs closed.
+    // The clock gate opens for the pulse, the converter tracks, and the gate
+    // closes again once the bottom plates are grounded and the pull-downs closed.
     @(posedge trk);
     repeat (4) @(posedge clk);
     #1 pd = 1'b1;
@@ -266,7 +276,7 @@ module sar_ctrl_tb;
     check_sleep_state("asleep before a reset pulse");
     #20 rst_n = 1'b0;
     #0.1;
-    check_return_to_input("reset pulse while asleep");
+    check_reset_state("reset pulse while asleep");
     #100 rst_n = 1'b1;
     check_plates_grounded("reset pulse while asleep");
     repeat (2) @(posedge clk);
@@ -293,7 +303,7 @@ module sar_ctrl_tb;
       pd = 1'b1;
       rst_n = 1'b0;
       #0.1;
-      check_return_to_input($sformatf("pd with reset in clock %0d", clock_of_entry));
+      check_reset_state($sformatf("pd with reset in clock %0d", clock_of_entry));
       #100;
       @(negedge clk);
       rst_n = 1'b1;
@@ -308,14 +318,14 @@ module sar_ctrl_tb;
     end
 
     // RESET HELD WHILE PD IS HIGH
-    // The controller waits at the input with the clock running until reset rises.
+    // The controller tracks with the clock running until reset rises.
     @(posedge trk);
     repeat (3) @(posedge clk);
     #1 pd = 1'b1;
     repeat (4) @(posedge clk);
     #3 rst_n = 1'b0;
     #(10 * PERIOD);
-    check_return_to_input("reset held while pd is high");
+    check_reset_state("reset held while pd is high");
     check(gate_enable, "clock runs while reset is held");
     @(negedge clk);
     rst_n = 1'b1;
