@@ -109,21 +109,23 @@ module sar_ctrl_tb;
     check(p_hi === '0 && n_hi === '0 && p_lo === '1 && n_lo === '1, {where, ": every bottom plate to vss"});
   endtask
 
-  // Samplers on, drivers off, short closed, top switches and pull-downs open.
-  task automatic check_return_to_input(input string where);
-    check(trk === 1'b1 && shrt === 1'b1 && top === 1'b0 && vcm === 1'b0 && cmp === 1'b0,
-          {where, ": samplers on, short closed, top switches open"});
+  // Samplers on, drivers off, short closed, pull-downs open, comparator in
+  // reset. The top switches and the divider are open in the first step of an
+  // entry and on in reset, which tracks as clock 0 does.
+  task automatic check_samplers_on(input logic top_on, input string where);
+    check(trk === 1'b1 && shrt === 1'b1 && top === top_on && vcm === top_on && cmp === 1'b0,
+          {where, top_on ? ": samplers, short, top switches and divider on"
+                         : ": samplers on, short closed, top switches open"});
     check(p_hi === '0 && p_lo === '0 && n_hi === '0 && n_lo === '0, {where, ": drivers off"});
     check(pdn === 1'b0 && idle === 1'b0 && cmp_rst === 1'b1, {where, ": pull-downs open, clock not gated"});
   endtask
 
-  // Reset: tracking as in clock 0, with the samplers, short, top switches and
-  // divider on, drivers off, pull-downs open and the comparator in reset.
+  task automatic check_return_to_input(input string where);
+    check_samplers_on(1'b0, where);
+  endtask
+
   task automatic check_reset_state(input string where);
-    check(trk === 1'b1 && shrt === 1'b1 && top === 1'b1 && vcm === 1'b1 && cmp === 1'b0,
-          {where, ": samplers on, short, top switches and divider on"});
-    check(p_hi === '0 && p_lo === '0 && n_hi === '0 && n_lo === '0, {where, ": drivers off"});
-    check(pdn === 1'b0 && idle === 1'b0 && cmp_rst === 1'b1, {where, ": pull-downs open, clock not gated"});
+    check_samplers_on(1'b1, where);
   endtask
 
   // From the first rising edge that sees pd: one clock at the input,
