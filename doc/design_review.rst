@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced, cases 48 to 55 came from the same review's reading of the bootstrapped switch, the power work and the drawn array, and cases 56 to 61 were met while the bootstrapped switch was built. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. A second reading of the plan and the specification later added the entry-order case at the end of the table. Cases 12 to 20 were met while the corners, the comparator's layout and the entry and reset cases were built, by simulation of the schematic and of the extracted comparator. Cases 21 to 25 were met while the real-number model, the controller's self-checking bench and its flow were built. Cases 26 to 31 came from a review of the work beyond the specification, held by reading, arithmetic and runs of the landed converter before the rest of the core was drawn, cases 32 to 36 were met while the array was drawn and the leaves were loaded by it, cases 37 to 47 came from the review of the full servo run and were met while the vcm block and the buffers were drawn, the servo over every code was built and the model's gain term was traced, cases 48 to 55 came from the same review's reading of the bootstrapped switch, the power work and the drawn array, cases 56 to 61 were met while the bootstrapped switch was built, and case 62 when the first conversion after a long reset was run at the top of the input common-mode range. Each case below held for the plan as written, and the plan or the circuit was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
    * - 12
      - Reset during conversion at +90 % of full scale. The asynchronous reset closed the short and the pull-downs and drove the bottom plates to vss at one instant, with no half-clock order: -424 mV from clock 5 (tt) and -712 mV 2 ns after the rising edge of clock 3. Delaying the pull-downs alone still left -664 mV.
      - serious
-     - Reset lands in the first step of an entry (samplers on, drivers off, short closed). The bottom plates go to vss on the first rising edge with pd high, and the pull-downs close half a clock later.
+     - Reset grounds nothing at once: it lands in tracking (case 62). The bottom plates go to vss on the first rising edge with pd high, and the pull-downs close half a clock later.
      - entry bench (reset in clock 3, pd with reset in clock 5), row entry_plate_min at three corners; tests/rtl/sar_ctrl_tb.sv (reset in every clock)
    * - 13
      - Power-down entry in clock 3 at +90 % with the order of case 11. The short equalises the top plates within a nanosecond while the DAC still holds the MSB trial, so top_n falls by about 1 V and pulls the n-side MSB bottom plate to -715 mV at tt (clock 4: -453 mV). The entry bench had held entry at clock 8 only.
@@ -317,3 +317,8 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - minor
      - The bench reads ready at the converter's level. The two runs' figures say which devices they left out.
      - stress bench on the branch
+   * - 62
+     - Long reset, 0.80 V common mode, ss_cold: floating top plates and vcm leak low, so the first frame decides below 0.68 V, 12 LSB off.
+     - serious
+     - Reset lands in tracking, top plates held at vcm.
+     - reset_release, row first_code_after_reset_error

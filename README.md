@@ -45,7 +45,7 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 | vref | in | 1.5 V reference, also the n-well of the DAC drivers |
 | vdd, vss | supply | 1.71 to 1.89 V |
 | clk | in | 13 MHz, 13 clocks a conversion |
-| rst_n | in | asynchronous reset of the controller, released while clk is low, within a quarter period of the falling edge; while it is low the samplers track the input and the clock runs |
+| rst_n | in | asynchronous reset of the controller, released while clk is low, within a quarter period of the falling edge; while it is low the converter tracks the input with its top plates held at vcm, whatever pd is, and the clock runs |
 | pd | in | power-down, high to sleep, synchronous to clk |
 | data[9:0] | out | offset binary code, floor(512 + Vd / LSB) |
 | valid | out | one clock high when data is new |
@@ -59,7 +59,8 @@ Every converter figure below is from transistors with the controller in the loop
 | dc_error (-90, -30, +30, +90 %) | ±3 LSB | -1, 0, 0, +1 | 0, 0, 0, +1 | -1, 0, 0, +1 | extracted leaves, estimated top-level wiring | convert |
 | first_conversion (-90, -30, +30, +90 %) | ±1 LSB | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted leaves, estimated top-level wiring | convert |
 | wake_edges | 1 edge | 1 | 1 | 1 | extracted leaves, estimated top-level wiring | convert |
-| first_code_after_reset (rst_n low 2 us from the operating point, -90 and +90 %, first minus third code, the project's own row) | ±1 LSB | 0, 0 | 0, -1 | 0, 0 | extracted leaves, estimated top-level wiring | reset_release |
+| first_code_after_reset (rst_n low 2 us from the operating point, -90 and +90 %, first minus third code, the project's own row) | ±1 LSB | 0, 0 | 0, 0 | 0, 0 | extracted leaves, estimated top-level wiring | reset_release |
+| first_code_after_reset_error (the same at 0.80 V input common mode, first code minus ideal, the project's own row) | ±3 LSB | 0, +1 | 0, 0 | 0, +1 | extracted leaves, estimated top-level wiring | reset_release |
 | function_error | 3 LSB | 1 | | | extracted leaves, estimated top-level wiring | function |
 | function_clocks | 13 | 13 | | | extracted leaves, estimated top-level wiring | function |
 | active_current | 150 uA | 44.4 | | | extracted leaves, estimated top-level wiring | power |
@@ -72,7 +73,7 @@ Every converter figure below is from transistors with the controller in the loop
 | dac_settling (MSB plate into the extracted array, the project's own row, signoff/sar_dac_driver.toml) | 4 ns | 2.38 | 3.46 | 1.69 | extracted | dac_settling |
 | vcm_tracking (into both extracted arrays with their samplers and drivers and the comparator, the project's own row, signoff/sar_vcm.toml) | 40 ns | 27.90 | 37.33 | 20.10 | extracted | vcm_tracking |
 | clock_gate (rising edges of clk_g while gated, the project's own row, signoff/sar_buffers.toml) | 0 | 0 | 0 | 0 | extracted | clock_gate |
-| entry_plate_min (the project's own row) | -400 mV | -311 | -286 | -324 | extracted leaves, estimated top-level wiring | entry |
+| entry_plate_min (the project's own row) | -400 mV | -313 | -288 | -327 | extracted leaves, estimated top-level wiring | entry |
 | entry_asleep_float (the project's own row) | 0 ns | 0 | 0 | 0 | extracted leaves, estimated top-level wiring | entry |
 | overrange_wrap (-120 to +120 %, the project's own row) | 0 codes | 0 | | | extracted leaves, estimated top-level wiring | overrange |
 | overrange_recovery (+30 % after +120 %, the project's own row) | ±1 LSB | 0 | | | extracted leaves, estimated top-level wiring | overrange |

@@ -48,11 +48,11 @@ Before the comparator was drawn, its schematic with wire-load estimates gave 4.3
 
 ## Device stress of the samplers
 
-The stress bench (benches/stress.sp, `make stress`) runs the whole converter through steady frames at +90 and -90 % of full scale, power-down entered in clocks 2 to 7, reset falling in clock 5 and the wake-ups after them, and reads for every device of the samplers the time its Vgs, Vgd or Vds stands above 1.95 V (gate to body counted only while the channel is off), worst device first. It was written for the bootstrapped switch, which is not the product (failure note "Bootstrapped switch over the stress limit"). On the transmission gates it was run by `make stress SWEEP_JOBS=3` on commit cbafd9c, whose circuits are those of b0c5ccc (extracted leaves, estimated top-level wiring; 1093 s of CPU for the four runs by `time`, which counts the `signoff sim` call and its children):
+The stress bench (benches/stress.sp, `make stress`) runs the whole converter through steady frames at +90 and -90 % of full scale, power-down entered in clocks 2 to 7, reset falling in clock 5 and the wake-ups after them, and reads for every device of the samplers the time its Vgs, Vgd or Vds stands above 1.95 V (gate to body counted only while the channel is off), worst device first. It was written for the bootstrapped switch, which is not the product (failure note "Bootstrapped switch over the stress limit"). On the transmission gates it was run by `make stress SWEEP_JOBS=3` on commit cbafd9c, whose circuits are those of b0c5ccc (extracted leaves, estimated top-level wiring; 1093 s of CPU for the four runs by `time`, which counts the `signoff sim` call and its children). The same four runs on commit 9bf86e6, whose reset lands in tracking, read the same figures (`signoff sim benches/crossings.toml stress --corner tt,ss_cold,ff_hot,ff_hot_low_supply -j 4`, 954 s of CPU):
 
 | figure | tt | ss_cold | ff_hot | ff, 85 C, 1.71 V |
 |---|---|---|---|---|
 | worst device, time above 1.95 V (ns) | 31.6 | 8.2 | 39.0 | 5.7 |
 | peak (V) | 2.11 | 2.00 | 2.21 | 2.01 |
 
-Every device that went over at tt is a pfet of bits 9 to 5, whose gate stands at vdd while an entry pulls its plate below vss; the same gate-to-plate voltage stands on that bit's DAC driver nfet and pfet, whose gates are at vdd too, and the bench does not read the drivers (failure note "Sampler pfets over 1.95 V while power-down is entered"). It is worst at ff_hot, where vdd is 1.89 V and entry_plate_min reads -324 mV. No row judges this, and signoff/pending lists it as sampler_stress.
+Every device that went over at tt is a pfet of bits 9 to 5, whose gate stands at vdd while an entry pulls its plate below vss; the same gate-to-plate voltage stands on that bit's DAC driver nfet and pfet, whose gates are at vdd too, and the bench does not read the drivers (failure note "Sampler pfets over 1.95 V while power-down is entered"). It is worst at ff_hot, where vdd is 1.89 V and entry_plate_min read -324 mV on the same circuits. No row judges this, and signoff/pending lists it as sampler_stress.

@@ -50,6 +50,19 @@ With complementary switching the comparator decides at a top-plate common mode o
 
 The ideal codes are 51 and 972, so every steady code is within one LSB of them, and the first code after power-down equals the steady one in all twelve runs. In an earlier run of the same case on the converter with the arrays, samplers and drivers still schematics, ss_cold at 0.80 V and +90 % read a first code of 973 against a steady 972, an input 0.2 LSB from the edge. The input current is the average into the worse of the two inputs, asleep from 0.3 us after power-down to the release, and converting over four whole frames, where it includes the charge of the arrays at each tracking phase. A run took 101 s of CPU (1212 s of user time for the twelve runs, five at a time).
 
+The same target then runs the reset_release bench at the same corners and inputs: rst_n held low for 2 us from the operating point with pd low, then three conversions. The figures below are from that part of the target run on commit 9bf86e6 (`signoff sim benches/crossings.toml reset_release --corner ss_cold,ff_hot,ff_hot_low_supply --at vin_cm=0.7,0.8 --at vin_frac=-0.9,0.9 -j 6`), with every leaf extracted and estimated top-level wiring.
+
+| corner | common mode (V) | -90 %: first code, first minus third | +90 %: first code, first minus third | current from vref while reset is held (uA) |
+|---|---|---|---|---|
+| ss_cold | 0.70 | 50, 0 | 973, 0 | 155.4 |
+| ss_cold | 0.80 | 51, 0 | 972, 0 | 155.4 |
+| ff_hot | 0.70 | 50, 0 | 973, 0 | 191.3 |
+| ff_hot | 0.80 | 51, 0 | 973, 0 | 191.3 |
+| ff_hot_low_supply | 0.70 | 51, 0 | 973, 0 | 191.0 |
+| ff_hot_low_supply | 0.80 | 51, 0 | 972, 0 | 191.0 |
+
+Every first code after reset equals the third and lies within one LSB of the ideal codes 51 and 972. While reset is held the converter tracks with the divider on, which sets the current from vref (2.7 to 3.1 uA more come from vdd). A run took 141 s of CPU (1694 s of user time for the twelve runs, six at a time).
+
 ## Misses and notes
 
 - The first run, with the divider resistors at 13 um, gave a vcm time constant of 40.2 ns at ff_rc_high. The resistors are now 12.5 um, which is described with the failures (vcm time constant at a crossing). No row can hold this case, because `at` cannot set res or cap.

@@ -78,15 +78,18 @@ Every converter figure holds the limit at each corner named. The runs are listed
 | midscale transition, model minus transistors | transistor servo at N = 6, model at N = 10 (LSB) | -0.155 | +0.018 | -0.155 | ±0.5 LSB | model, and extracted leaves, estimated top-level wiring | [CI] agreement |
 | comparator offset | mean ± 3 sigma of 30 seeds (mV) | -4.78 to +3.90 | | | ±15 mV | extracted | [CI] comparator_offset |
 | comparator noise | input-referred, an estimate from .noise (mV rms) | 0.20 | 0.14 | 0.26 | 1.2 mV (goal) | extracted | [CI] comparator_noise |
-| comparator decision time | 1 mV at 0.68 V common mode, the lowest that the input common-mode range gives (ns) | 6.42 | 16.93 | 3.85 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
+| comparator decision time | 1 mV at 0.68 V common mode, the lowest that the input common-mode range gives in any frame, the first after a reset or a power-down included (ns) | 6.42 | 16.93 | 3.85 | 20 ns (the project's row) | extracted | [CI] comparator_speed |
 | active current | vdd and vref at 1 MS/s, +30 % of full scale, controller excluded (µA) | 44.4 | 44.6 | 45.5 | 150 µA at tt | extracted leaves, estimated top-level wiring | [CI] at tt, [plots] at ss_cold and ff_hot |
 | of which from vref | (µA) | 33.5 | 34.4 | 33.7 | | extracted leaves, estimated top-level wiring | [plots] |
 | power-down current | vdd and vref at 85 °C with the corner's process and supply, clk running at the pin (µA) | 0.0088 | 0.0017 | 0.052 | 1 µA at tt | extracted leaves, estimated top-level wiring | [CI] at tt, [plots] at ss_cold and ff_hot |
 | first conversion at the common-mode extremes | 0.70 and 0.80 V common mode, ±90 %, first minus steady code (LSB) | | 0, 0, 0, 0 | 0, 0, 0, 0 | ±1 LSB | extracted leaves, vcm and buffers schematic | [common-mode] |
+| first code after reset at the common-mode extremes | rst_n low 2 µs from power-up with pd low, 0.70 and 0.80 V common mode, ±90 %, first code minus ideal (LSB) | | -1, +1, 0, 0 | -1, +1, 0, +1 | ±3 LSB | extracted leaves, estimated top-level wiring | [common-mode] |
 | over-range | -120 to +120 % of full scale, codes that are not 0 or 1023 | 0 | | | 0 | extracted leaves, estimated top-level wiring | [CI] overrange |
 | over-range recovery | +30 % right after +120 %, first minus next code (LSB) | 0 | | | ±1 LSB | extracted leaves, estimated top-level wiring | [CI] overrange |
-| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -311 | -286 | -324 | -400 mV (the project's row) | extracted leaves, estimated top-level wiring | [CI] entry |
-| first code after reset | rst_n low 2 µs from power-up with pd low, -90 and +90 %, first minus third code (LSB) | 0, 0 | 0, -1 | 0, 0 | ±1 LSB (the project's row) | extracted leaves, estimated top-level wiring | [CI] reset_release |
+| lowest DAC plate voltage | power-down and reset entries at +90 % of full scale (mV) | -313 | -288 | -327 | -400 mV (the project's row) | extracted leaves, estimated top-level wiring | [CI] entry |
+| first code after reset | rst_n low 2 µs from power-up with pd low, -90 and +90 %, first minus third code (LSB) | 0, 0 | 0, 0 | 0, 0 | ±1 LSB (the project's row) | extracted leaves, estimated top-level wiring | [CI] reset_release |
+| first code after reset at 0.80 V common mode | the same at 0.80 V input common mode, first code minus ideal (LSB) | 0, +1 | 0, 0 | 0, +1 | ±3 LSB (the project's row) | extracted leaves, estimated top-level wiring | [CI] reset_release |
+| current while reset is held | vdd, vref; controller excluded (µA) | 2.87, 170.3 | 2.69, 155.4 | 3.09, 191.3 | | extracted leaves, estimated top-level wiring | [CI] reset_release |
 | sampler device stress | longest time above 1.95 V of Vgs, Vgd or Vds on any sampler device through frames, entries, a reset and wake-ups (ns) | 31.6 | 8.2 | 39.0 | 0 (no row yet) | extracted leaves, estimated top-level wiring | [stress] |
 
 The model's parameters at each corner and sample come from ngspice runs of the blocks (the bit capacitances of both arrays, the top-plate load, the comparator's offset by a search and its noise from .noise, the shift of its threshold by its kickback against the DAC drivers, and the MSB settling time constant). The endpoint INL is taken against the line through the first and last code edges, so offset and gain error are left out.
@@ -177,7 +180,7 @@ While asleep no node floats. Every bottom plate is at vss through its driver, bo
 
 ### Device stress in an entry
 
-When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -311 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain at tt and 2.21 V at ff_hot for a few nanoseconds an entry, 31.6 and 39.0 ns over the stress bench's six entries and one reset, above the 1.95 V that the 1.8 V devices are held to. The same voltage stands between the plate and the gates of that bit's DAC driver nfet and pfet, both at vdd then, which the stress bench does not read. This is not mended and is listed as open.
+When an entry grounds the bottom plates, plates are pulled briefly below vss (down to -313 mV at tt, lowest DAC plate voltage above). A sampler pfet's gate stands at vdd then, so it sees up to 2.11 V from gate to drain at tt and 2.21 V at ff_hot for a few nanoseconds an entry, 31.6 and 39.0 ns over the stress bench's six entries and one reset, above the 1.95 V that the 1.8 V devices are held to. The same voltage stands between the plate and the gates of that bit's DAC driver nfet and pfet, both at vdd then, which the stress bench does not read. This is not mended and is listed as open.
 
 ### Clock around power-down
 
@@ -195,7 +198,11 @@ In each case the next release still starts with a full tracking phase, but neith
 
 ### Reset
 
-rst_n low puts the controller into the state of E1 at once, without a clock edge, so a reset in the middle of a conversion enters power-down the same way. While rst_n is low the samplers track the input and the clock runs. It must be released while clk is low, within a quarter period of the falling edge, which is the timing the controller's flow assumes. If pd is high when rst_n is released, the entry continues at E2, and if pd is low, the next rising edge starts clock 0 of a frame.
+rst_n low puts the controller at once, without a clock edge, into tracking as at the start of every frame: the samplers on, the drivers off, the short, the top switches and the divider on, the pull-downs open and the comparator in reset. The end of every frame passes through the same state, so a reset is safe in any clock of a frame and in sleep. No node floats however long rst_n is held: the top plates and vcm stand at the divider's level, so the first frame after the release samples as a steady one does (first code after reset, above, at 0.75 and 0.80 V of input common mode).
+
+rst_n overrides pd. While it is low the IP tracks whatever pd is, the clock runs, and the divider draws 155 to 191 µA from vref (current while reset is held, above), against the power-down current asleep. To hold the IP at its power-down current, release rst_n with pd high.
+
+rst_n must be released while clk is low, within a quarter period of the falling edge, which is the timing the controller's flow assumes. If pd is high at the release, the first rising edge grounds the bottom plates and opens the top switches and the divider together, as E2 does, and the pull-downs close on the falling edge after it. If pd is low, the next rising edge starts clock 0 of a frame, with the 1.5 clocks of tracking to the sampling instant of every frame.
 
 ## Typical curves
 
@@ -255,9 +262,9 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 | [CI] | `.ci/run` on a clean clone of commit 1c89fc3 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
 | [plots] | `make plots` on commit 85e11e4: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
-| [common-mode] | `make common-mode` on commit df0e5c3 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
+| [common-mode] | `make common-mode` on commit df0e5c3 for the convert bench, and its reset_release part on commit 9bf86e6 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |
 | [crossings] | `make crossings` on commit 85e11e4 | the block benches at the crossings of the corners, recorded in the Crossings note |
 | [blocks] | `make blocks` on commit df0e5c3 | the block benches, recorded in the Block benches note |
 | [mid-range] | `signoff sim signoff/brasar.toml convert --corner tt --at vin_frac=0` on commit b0c5ccc | the input current converting at mid-range |
-| [stress] | `make stress SWEEP_JOBS=3` on commit cbafd9c, whose circuits are those of b0c5ccc | the samplers' device stress, recorded in the Block benches note |
+| [stress] | `make stress SWEEP_JOBS=3` on commit cbafd9c, whose circuits are those of b0c5ccc, and the same runs on commit 9bf86e6 with the same figures | the samplers' device stress, recorded in the Block benches note |
 | [linearity] | `make linearity SWEEP_JOBS=3` on commit 88d4c60, and the 3/64 MHz record at ff_hot again on commit 29ea4cc, whose circuits are those of b0c5ccc | the held-sample distortion, recorded in the Sampler linearity note |
