@@ -52,7 +52,7 @@ The analog core is hand-written SPICE on the kit's devices (spice/), the control
 
 ## Results
 
-Every converter figure below is from transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) extracted from its layout, and estimated loads for the wires between the leaves ("extracted leaves, estimated top-level wiring"). The comparator's own figures are from its extracted netlist, and each leaf's own row from that leaf extracted with its loads ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the six leaf configurations (through `make check`) on a clean clone of commit 1c89fc3. The per-run values are in build/signoff/NAME/spec/table.md after a run.
+Every converter figure below is from transistors with the controller in the loop, every leaf (the comparator, both DAC arrays, samplers and drivers, the vcm block and the buffers) extracted from its layout, and estimated loads for the wires between the leaves ("extracted leaves, estimated top-level wiring"). The comparator's own figures are from its extracted netlist, and each leaf's own row from that leaf extracted with its loads ("extracted"). The model rows are from the real-number model, whose parameters come from block runs of the same extracted leaves at the same corner and seed ("model"). The logic rows run the controller's RTL around the ideal model in Icarus, and the flow rows the routed controller. All were made by CI's `signoff run` of signoff/brasar.toml and the six leaf configurations (through `make check`) on a clean clone of commit b3d9d60. The per-run values are in build/signoff/NAME/spec/table.md after a run.
 
 | row | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -85,8 +85,8 @@ Every converter figure below is from transistors with the controller in the loop
 | midscale edge by the transistor servo at N = 6 | | +0.119 LSB | -0.119 LSB | +0.119 LSB | extracted leaves, estimated top-level wiring | agreement |
 | logic_bench (failed checks of 130712, 1091 conversions) | 0 | 0 | | | RTL with the ideal model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL with the ideal model | logic |
-| flow_setup_slack (worst of slow and fast) | 0 ns | 1.91 | | | routed controller, OpenRCX | flow |
-| flow_hold_slack (worst of slow and fast) | 0 ns | 0.17 | | | routed controller, OpenRCX | flow |
+| flow_setup_slack (worst of slow and fast) | 0 ns | 2.02 | | | routed controller, OpenRCX | flow |
+| flow_hold_slack (worst of slow and fast) | 0 ns | 0.12 | | | routed controller, OpenRCX | flow |
 | flow_violations (detailed routing and KLayout DRC) | 0 | 0 | | | routed controller | flow |
 
 Five planted faults are caught in the same run. A vcm pull-down whose drain sits on a stray net vcm_pd, in the schematic and the drawing alike, fails entry_asleep_float at every corner, a controller whose bit decisions end one clock early, so the LSB is never decided, fails logic_bench (14556 failed checks), and one unit of bit 8 drawn onto the bar of bit 9 in the array's layout fails dnl_511_typical (dnl_511 +2.10 LSB), all in signoff/brasar.toml. A comparator layout that leaves out the vias tying its n-well ring to vdd fails the comparator's LVS, and an array layout whose bit-0 exit is strapped to the dummy's fails the array's LVS.
@@ -132,7 +132,7 @@ The converter benches simulate the comparator and both arrays from Magic's netli
 
 ## Controller layout
 
-The controller is synthesised, placed and routed by the machine's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/sar_ctrl.sdc), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) standard-cell corners at 13 MHz with a 5 % derate. It holds 334 cells besides fill and tap cells (78 flip-flops), 4004 um² of them in a 7292 um² core, by the flow bench of CI's run. The flow's own LVS is not run, because it cannot read the platform's netlist of the tie cell (see the failure note "Stock flow LVS cannot read the platform's CDL"), so the routed controller has not been compared with its netlist.
+The controller is synthesised, placed and routed by the machine's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/sar_ctrl.sdc), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) standard-cell corners at 13 MHz with a 5 % derate. It holds 334 cells besides fill and tap cells (78 flip-flops), 4004 um² of them in a 7331 um² core, by the flow bench of CI's run. The flow's own LVS is not run, because it cannot read the platform's netlist of the tie cell (see the failure note "Stock flow LVS cannot read the platform's CDL"), so the routed controller has not been compared with its netlist.
 
 ## Use
 
@@ -173,6 +173,6 @@ Longer runs, none of them in CI, are make targets whose results are recorded in 
 
 The project needs the `signoff` command of this machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners, and only its last line SIGNOFF PASS means signed off. Besides signoff/brasar.toml, which holds the specification's rows, each leaf has a configuration of its own (signoff/sar_comparator.toml, sar_dac_array.toml, sar_sampler.toml, sar_dac_driver.toml, sar_vcm.toml and sar_buffers.toml). signoff/pending lists the specification's later work, the full run of the servo over every code and the bootstrapped switch with its circuit not drawn, which no row of the product judges, the samplers' stress in power-down entries, which no row judges yet, the capacitor budget that the recorded `make mismatch` misses (see the Mismatch note), and CI's time against its 30-minute aim.
 
-A whole .ci/run took 2813 s of wall time and 15878 s of CPU on a clean clone of commit 1c89fc3 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. On the same machine one convert run at ss_cold and +90 %, alone, took 300.9 s of ngspice time (298.6 s of analysis, 305.1 s of user time for the whole `signoff sim` call, commit b0c5ccc, whose circuits CI's commit keeps), which is this machine's speed reference. CI's CPU is held under 65 times it, 19,560 s here, so that two cores of a slower machine of this kind finish inside CI's 120 minutes; this run used 52.8 times. That is still over the 30 minutes of wall time that CI aims at, listed in signoff/pending (ci_time). With eight runs at once, by ngspice's own elapsed time a run, the convert runs took 301 to 447 s, function 318 s, power 209 s, overrange 247 s, entry 122 to 132 s, powerdown 107 s, reset_release 140 to 151 s, and the transistor servo 686 to 711 s a corner over its six runs. A model run took 64.6 s of CPU on average over its 91 runs. On an earlier session's machine, the record of commit e695838 read 85 to 126 s a convert run with six at once.
+A whole .ci/run took 2423 s of wall time and 16461 s of CPU on a clean clone of commit b3d9d60 with an empty HOME (8 cores, benches on 8), which is the run behind every figure above unless a row says otherwise. On the same machine one convert run at ss_cold and +90 %, alone, took 300.9 s of ngspice time (298.6 s of analysis, 305.1 s of user time for the whole `signoff sim` call, commit b0c5ccc, whose circuits CI's commit keeps), which is this machine's speed reference. CI's CPU is held under 65 times it, 19,560 s here, so that two cores of a slower machine of this kind finish inside CI's 120 minutes; this run used 54.7 times. That is still over the 30 minutes of wall time that CI aims at, listed in signoff/pending (ci_time). With eight runs at once, by ngspice's own elapsed time a run, the convert runs took 385 to 492 s, function 411 s, power 236 s, overrange 187 s, entry 90 to 101 s, powerdown 121 s, reset_release 99 to 120 s over its twelve runs, and the transistor servo 528 to 544 s a corner over its six runs. A model run took 57.6 s of CPU on average over its 91 runs, by the block runs and servo that each run's log counts. On an earlier session's machine, the record of commit e695838 read 85 to 126 s a convert run with six at once.
 
 Drawing the arrays, samplers and drivers cost the converter benches nothing measurable, and drawing the buffers made a convert run about a fifth slower. One convert run at ss_cold and +90 %, alone on an earlier session's machine, took 86.8 s of ngspice time before their layout keys, with 339 MOS and 161 capacitors once the subcircuits were expanded, 1982 equations and 17542 accepted timepoints. On the drawn leaves it took 85.5 s, with the same 339 MOS and 1982 equations, 3082 capacitors and 17683 timepoints, because the arrays' units add elements and no node and the merged fingers keep the schematics' MOS count. With the buffers drawn, two convert runs side by side at tt and +90 % on a loaded machine took 208.6 s with the buffers' schematic and 249.7 s with their merged extraction, with the same codes and 17667 and 17448 timepoints. The extraction keeps the schematic's 198 devices but adds 733 capacitors, 434 of them between signal nets, and cost is never cut by dropping them. The drawn vcm block cost nothing measurable in the same way (188.7 s with its schematic, 182.5 s drawn).

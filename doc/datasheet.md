@@ -126,11 +126,11 @@ Near Nyquist at ss_cold the gates' distortion alone holds SNDR to about 60 dB, b
 |---|---|---|---|---|
 | failed checks of the self-checking bench | 0 of 130712, 1091 conversions | 0 | RTL with the ideal model | [CI] logic |
 | unknown outputs after reset | 0 | 0 | RTL with the ideal model | [CI] logic |
-| worst setup slack, slow and fast standard-cell corners, 13 MHz, 5 % derate | 1.91 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
-| worst hold slack, the same | 0.17 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
+| worst setup slack, slow and fast standard-cell corners, 13 MHz, 5 % derate | 2.02 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
+| worst hold slack, the same | 0.12 ns | 0 ns | routed, OpenRCX parasitics | [CI] flow |
 | routing and DRC violations | 0 | 0 | routed | [CI] flow |
 | standard cells, without fill and taps | 334 (78 flip-flops) | | routed | [CI] flow |
-| cell area | 4004 µm² in a 7292 µm² core | | routed | [CI] flow |
+| cell area | 4004 µm² in a 7331 µm² core | | routed | [CI] flow |
 
 ## Conversion frame
 
@@ -251,7 +251,7 @@ The top-plate switches, the short and the pull-downs sit against the comparator'
 
 ![buffers layout](sar_buffers_layout.png)
 
-The controller is synthesised, placed and routed by the stock OpenROAD-flow-scripts flow on the sky130hd cells (flow/config.mk and flow/sar_ctrl.sdc), timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) cell corners. Its routed block is 7976 µm² and is checked by the flow's KLayout DRC. The flow's LVS cannot read the platform's netlist of the tie cell and is not run, so the routed controller has not been compared with its netlist.
+The controller is synthesised, placed and routed by the stock OpenROAD-flow-scripts flow on the sky130hd cells (flow/config.mk and flow/sar_ctrl.sdc), timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) cell corners. Its routed block is 7979 µm² and is checked by the flow's KLayout DRC. The flow's LVS cannot read the platform's netlist of the tie cell and is not run, so the routed controller has not been compared with its netlist.
 
 ## How the figures were made
 
@@ -259,7 +259,7 @@ Every figure names one of these runs. The circuits, benches and seeds are those 
 
 | run | command | what it holds |
 |---|---|---|
-| [CI] | `.ci/run` on a clean clone of commit 1c89fc3 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
+| [CI] | `.ci/run` on a clean clone of commit b3d9d60 with an empty HOME, which runs `make check` (pytest, then `signoff run` of signoff/brasar.toml and of the configurations of the six leaves) | every row of the specification and the project's own rows, with the values in build/signoff/NAME/spec/table.md |
 | [plots] | `make plots` on commit 85e11e4: `signoff sim signoff/brasar.toml` of power and powerdown at tt, ss_cold and ff_hot, of comparator_offset at tt with its 30 seeds, and of model at tt on nominal devices | the curves above, and the current and power-down current at ss_cold and ff_hot, which CI runs at tt only |
 | [mismatch] | `make mismatch` on commit df0e5c3 | the converter at 10 seeds at tt, recorded in the Mismatch note |
 | [common-mode] | `make common-mode` on commit df0e5c3 for the convert bench, and its reset_release part on commit 9bf86e6 | the converter at input common modes of 0.70 and 0.80 V and ±90 % at ss_cold, ff_hot and ff, 85 °C, 1.71 V, recorded in the Crossings note |

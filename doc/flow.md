@@ -23,7 +23,7 @@ We time two corners of the standard cells, both outside the converter's 1.71 to 
 | slow | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95.lib |
 
-The flow repairs setup and hold at both (CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.1 ns). The 5 % derate is set in the SDC with set_timing_derate (early 0.95 and late 1.05, on cell and net delays), which OpenSTA honours at every step. Every SDC that the flow writes between steps carries it back as one early and one late factor, and a separate OpenROAD session on the final database with the flow's final SDC gives the same slacks to the last digit as the committed SDC. Without the derate the worst setup slack at the slow corner rises from 1.91 to 2.05 ns. Parasitics come from OpenRCX with the platform's single rule set, so both corners see the same wiring.
+The flow repairs setup and hold at both (CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.1 ns). The 5 % derate is set in the SDC with set_timing_derate (early 0.95 and late 1.05, on cell and net delays), which OpenSTA honours at every step. Every SDC that the flow writes between steps carries it back as one early and one late factor, and a separate OpenROAD session on the final database with the flow's final SDC gives the same slacks to the last digit as the committed SDC. On the controller of commit 1c89fc3, whose reset landed in the first step of an entry, removing the derate raised the worst setup slack at the slow corner from 1.91 to 2.05 ns. Parasitics come from OpenRCX with the platform's single rule set, so both corners see the same wiring.
 
 ## Interface timing
 
@@ -41,21 +41,21 @@ The switch controls are loaded with 15 fF (the first inverter of the interface b
 
 ## Results
 
-The figures below are from the routed layout with OpenRCX parasitics, made by `signoff sim signoff/brasar.toml flow --out build/sim/flow` (no analog corner applies, signoff lists the run as tt).
+The figures below are from the routed layout with OpenRCX parasitics, made by the flow bench of CI's run of commit b3d9d60, the same bench that `signoff sim signoff/brasar.toml flow --out build/sim/flow` runs (no analog corner applies, signoff lists the run as tt).
 
 | figure | value | report read |
 |---|---|---|
-| worst setup slack (slow) | 1.91 ns | 6_corner_slack.rpt, written by flow/corner_slack.tcl in the final report step |
-| worst setup slack (fast) | 3.75 ns | same |
-| worst hold slack (slow) | 0.52 ns | same |
-| worst hold slack (fast) | 0.17 ns | same |
+| worst setup slack (slow) | 2.02 ns | 6_corner_slack.rpt, written by flow/corner_slack.tcl in the final report step |
+| worst setup slack (fast) | 3.79 ns | same |
+| worst hold slack (slow) | 0.37 ns | same |
+| worst hold slack (fast) | 0.12 ns | same |
 | detailed-routing violations | 0 | 5_route_drc.rpt, checked against the router's metrics in 5_2_route.json |
 | DRC violations (KLayout, the platform's deck) | 0 | 6_drc.lyrdb |
 | cells, without fill and tap cells | 334 | 6_report.json |
 | cell area, without fill and tap cells | 4004 um² | 6_report.json |
-| core area | 7292 um² | 6_report.json |
-| die area | 7976 um² | 6_report.json |
+| core area | 7331 um² | 6_report.json |
+| die area | 7979 um² | 6_report.json |
 
-The worst setup path runs from a falling-edge register (edge_fall[3]) through the XOR to idle, against the 5 ns budget of the switch controls. The worst hold path runs from pd to a rising-edge register at the fast corner, after the flow's hold buffers. Of the 334 cells, 78 are registers, 80 are port and repair buffers and 16 are clock buffers and inverters.
+The worst setup path runs from a falling-edge register (edge_fall[3]) through the XOR to idle, against the 5 ns budget of the switch controls. The worst hold check is the removal of rst_n at a falling-edge register (edge_fall[1]) at the fast corner, 0.12 ns, and the worst hold path from pd to a rising-edge register (cmp_rst) 0.15 ns, after the flow's hold buffers. Of the 334 cells, 78 are registers, 80 are port and repair buffers and 16 are clock buffers and inverters.
 
 Two such runs on the shared 8-core machine, with two threads for OpenROAD, took 150 s and 123 s of wall time and 200 s and 163 s of CPU time (user and system of the flow's processes), with the same figures. Detailed and global routing take about half and a quarter of the flow's own time.
