@@ -198,7 +198,7 @@ In each case the next release still starts with a full tracking phase, but neith
 
 ### Reset
 
-rst_n low puts the controller at once, without a clock edge, into tracking as at the start of every frame: the samplers on, the drivers off, the short, the top switches and the divider on, the pull-downs open and the comparator in reset. The end of every frame passes through the same state, so a reset is safe in any clock of a frame and in sleep. No node floats however long rst_n is held: the top plates and vcm stand at the divider's level, so the first frame after the release samples as a steady one does (first code after reset, above, at 0.75 and 0.80 V of input common mode).
+rst_n low puts the controller at once, without a clock edge, into tracking as at the start of every frame: the samplers on, the drivers off, the short, the top switches and the divider on, the pull-downs open and the comparator in reset. The end of every frame passes through the same state, and a reset in sleep leaves it as a wake-up does; the entry bench runs a reset in clock 3 of a frame and one in sleep (lowest DAC plate voltage, above). No node floats however long rst_n is held: the top plates and vcm stand at the divider's level, so the first frame after the release samples as a steady one does (first code after reset, above, at 0.75 and 0.80 V of input common mode).
 
 rst_n overrides pd. While it is low the IP tracks whatever pd is, the clock runs, and the divider draws 155 to 191 µA from vref (current while reset is held, above), against the power-down current asleep. To hold the IP at its power-down current, release rst_n with pd high.
 
