@@ -12,7 +12,7 @@ The later codes of the same runs were right. The bench had been run at 0.75 V on
 
 ## Cause
 
-rst_n low held the controller in the first step of an entry: samplers on, drivers off, short closed, and the top switches, the divider and the pull-downs open. top_p, top_n and vcm floated, and over a long reset they settle at their leakage rest, near 0 V for the top plates and about 0.25 V for vcm at ss_cold. The first frame after the release gave them 1.5 clocks of tracking through the divider, whose time constant into the arrays is 37 ns at ss_cold, so the top plates stood well below the common mode at the sampling instant. At 0.80 V input common mode the comparator then decided below the 0.68 V that its decision-time row holds, where at ss_cold it is too slow for a small residue within its half clock, and those trials kept the previous decision. After power-down this does not happen, because the bottom plates rising from vss lift the top plates to the common mode.
+rst_n low held the controller in the first step of an entry: samplers on, drivers off, short closed, and the top switches, the divider and the pull-downs open. top_p, top_n and vcm floated at their leakage rest: -0.107 V for the top plates and 0.243 V for vcm at ss_cold, 0.80 V and -90 %, 1 us into the reset. The first frame after the release gave them 1.5 clocks of tracking through the divider, whose time constant into the arrays is 37 ns at ss_cold, so the top plates stood at 0.684 V at the sampling instant, against 0.739 V in the next frame and 0.744 V in the third (a rerun of the same deck on the old controller that saved them, first code 63 again). With the input common mode 50 mV above vref / 2 the comparator then decides about 50 mV lower still, near 0.63 V, below the 0.68 V that its decision-time row holds. Our reading, not simulated at that common mode here, is that at ss_cold the comparator is then too slow for a small residue within its half clock, so those trials kept the previous decision. After power-down the first code is right at 0.80 V (the common-mode runs of the convert bench), because the bottom plates rising from vss lift the top plates to the common mode.
 
 ## Fix
 
